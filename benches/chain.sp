@@ -1,0 +1,63 @@
+rxfe chain: zero-IF conversion gain in three phases, supply power and switch stress
+.include circuits/rxfe.spice
+
+.param code=8
+.param phase=0
+.param freq=2.44e9
+.param period={1/freq}
+.param prf_dbm=-50
+.param vemf={sqrt(8*50*1e-3*pwr(10,prf_dbm/10))}
+.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
+
+* SUPPLY AND CODE PINS
+VDD vdd 0 {vdd}
+VD0 d0 0 {vdd*b0}
+VD1 d1 0 {vdd*b1}
+VD2 d2 0 {vdd*b2}
+VD3 d3 0 {vdd*b3}
+
+* RF TONE AT THE LO FREQUENCY
+VRF emf 0 dc 0 sin(0 {vemf} {freq} 0 0 {phase})
+RS emf rfin 50
+
+* LO, 40 PS EDGES, STARTING AT ITS MEAN
+VLOP lop_emf 0 pwl(0 0.6 20p 1.2 {period/2-20p} 1.2 {period/2+20p} 0 {period-20p} 0 {period} 0.6) r=0
+VLON lon_emf 0 pwl(0 0.6 20p 0 {period/2-20p} 0 {period/2+20p} 1.2 {period-20p} 1.2 {period} 0.6) r=0
+RLOP lop_emf lop 50
+RLON lon_emf lon 50
+
+Xdut rfin lop lon bbp bbn d0 d1 d2 d3 vdd 0 rxfe
+CLP bbp 0 2p
+CLN bbn 0 2p
+
+.control
+set noaskquit
+option method=gear reltol=1e-4
+save v(bbp) v(bbn) i(VDD) v(xdut.xcore.rf) v(xdut.xcore.ifp) v(xdut.xcore.ifn) v(xdut.xcore.xmix.gp) v(xdut.xcore.xmix.gn)
+let stop = 200e-9
+let start = stop - 20/2.44e9
+
+foreach ph 0 120 240
+  alterparam phase = $ph
+  reset
+  tran 2p 200n 0 4p
+  let baseband = v(bbp) - v(bbn)
+  let gs_p = v(xdut.xcore.xmix.gp) - v(xdut.xcore.rf)
+  let gs_n = v(xdut.xcore.xmix.gn) - v(xdut.xcore.rf)
+  let gd_p = v(xdut.xcore.xmix.gp) - v(xdut.xcore.ifp)
+  let gd_n = v(xdut.xcore.xmix.gn) - v(xdut.xcore.ifn)
+  meas tran bb_$ph avg baseband from=$&start to=$&stop
+  meas tran supply avg i(VDD) from=100n to=$&stop
+  let power = -supply * @VDD[dc] * 1e3
+  echo "power_mw_$ph = $&power"
+  meas tran vgs_p_$ph max gs_p
+  meas tran vgs_n_$ph max gs_n
+  meas tran vgd_p_$ph max gd_p
+  meas tran vgd_n_$ph max gd_n
+end
+
+let tone = @VRF[sin]
+let input_amplitude = tone[1] / 2
+echo "input_amplitude_v = $&input_amplitude"
+.endc
+.end

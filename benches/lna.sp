@@ -1,0 +1,61 @@
+rxfe lna: noise figure, input match and trim reach with one switch held on
+.include circuits/rxfe.spice
+
+.param code=8
+.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
+
+* The on switch's gate is held at its level in the LO's high half, so it has the resistance it has while commutating.
+.param gate_on={vdd+0.55}
+
+* SUPPLY, CODE PINS, SWITCH GATES
+VDD vdd 0 {vdd}
+VD0 d0 0 {vdd*b0}
+VD1 d1 0 {vdd*b1}
+VD2 d2 0 {vdd*b2}
+VD3 d3 0 {vdd*b3}
+VGP vgp 0 {gate_on}
+VGN vgn 0 0
+
+* SOURCE, NOISELESS; THE MEASUREMENT ADDS ITS 4KT0R
+VRF emf 0 dc 0 ac 1
+RS emf rfin 50 noisy=0
+
+* LO DRIVERS IDLE AT THEIR MEAN
+VLOP lop_emf 0 0.6
+VLON lon_emf 0 0.6
+RLOP lop_emf lop 50
+RLON lon_emf lon 50
+
+Xdut rfin lop lon bbp bbn bbp bbn bbp bbn vgp vgn d0 d1 d2 d3 vdd 0 rxfe_core
+CLP bbp 0 2p
+CLN bbn 0 2p
+
+.control
+set noaskquit
+
+* NOISE AND MATCH AT THE CODE
+op
+let vgs_on = v(xdut.xmix.gp) - v(xdut.rf)
+let vgs_off = v(xdut.xmix.gn) - v(xdut.rf)
+echo "switch_on_vgs_v = $&vgs_on"
+echo "switch_off_vgs_v = $&vgs_off"
+noise v(xdut.ifp) VRF lin 1 2.44e9 2.44e9 1
+setplot noise1
+let density = inoise_spectrum
+echo "input_noise_density = $&density"
+print all > noise_summary.txt
+ac lin 17 2.40e9 2.48e9
+let zin = v(rfin) / (-i(VRF))
+let s11 = db((zin - 50) / (zin + 50))
+meas ac s11_max_db max s11
+
+* GAIN INTO THE IF NODE AT EVERY CODE
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code = $c
+  reset
+  ac lin 1 2.44e9 2.44e9
+  let gain = db(v(xdut.ifp))
+  echo "gain_code_$c = $&gain"
+end
+.endc
+.end

@@ -1,0 +1,77 @@
+rxfe ota: differential and common-mode loop gain of the TIA by double injection
+.include circuits/rxfe.spice
+
+.param code=8
+.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
+
+* One switch is held on and the other off, as during each LO half. Both on would join the inputs and hide the margin.
+.param gate_on={vdd+0.55}
+
+* SUPPLY, CODE PINS, SWITCH GATES
+VDD vdd 0 {vdd}
+VD0 d0 0 {vdd*b0}
+VD1 d1 0 {vdd*b1}
+VD2 d2 0 {vdd*b2}
+VD3 d3 0 {vdd*b3}
+VGP vgp 0 {gate_on}
+VGN vgn 0 0
+
+* RF SOURCE AND IDLE LO DRIVERS
+RS rfin 0 50
+VLOP lop_emf 0 0.6
+VLON lon_emf 0 0.6
+RLOP lop_emf lop 50
+RLON lon_emf lon 50
+
+* LOOP BREAK AT THE OTA OUTPUTS
+* Every loop passes here: the feedback network, the loads and CMP/CMN sit on the far side. The common-mode
+* loop is probed here too, because output CM also returns through Rf to the input pair, and a break at
+* CMP/CMN alone would leave that path closed.
+VTP bbp outp dc 0 ac 0
+VTN bbn outn dc 0 ac 0
+ITP 0 outp dc 0 ac 0
+ITN 0 outn dc 0 ac 0
+
+Xdut rfin lop lon outp outn bbp bbn bbp bbn vgp vgn d0 d1 d2 d3 vdd 0 rxfe_core
+CLP bbp 0 2p
+CLN bbn 0 2p
+
+.control
+set noaskquit
+op
+let cm = (v(bbp) + v(bbn)) / 2
+echo "output_cm_v = $&cm"
+
+* DIFFERENTIAL LOOP
+alter VTP acmag = 0.5
+alter VTN acmag = -0.5
+ac dec 40 1e3 20e9
+let vx = v(outp) - v(outn)
+let vy = v(bbp) - v(bbn)
+wrdata dm_voltage.txt vx vy
+alter VTP acmag = 0
+alter VTN acmag = 0
+alter ITP acmag = 0.5
+alter ITN acmag = -0.5
+ac dec 40 1e3 20e9
+let ivt = i(VTP) - i(VTN)
+wrdata dm_current.txt ivt
+alter ITP acmag = 0
+alter ITN acmag = 0
+
+* COMMON-MODE LOOP
+alter VTP acmag = 0.5
+alter VTN acmag = 0.5
+ac dec 40 1e3 20e9
+let vx = v(outp) + v(outn)
+let vy = v(bbp) + v(bbn)
+wrdata cm_voltage.txt vx vy
+alter VTP acmag = 0
+alter VTN acmag = 0
+alter ITP acmag = 0.5
+alter ITN acmag = 0.5
+ac dec 40 1e3 20e9
+let ivt = i(VTP) + i(VTN)
+wrdata cm_current.txt ivt
+.endc
+.end

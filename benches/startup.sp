@@ -1,0 +1,48 @@
+rxfe startup: bias cores and OTA output common mode after supply ramps from every node at zero
+.include circuits/rxfe.spice
+
+.param ramp=1n
+
+* The operating point takes the dc level; the transients start from zero and follow the ramp.
+VDD vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+
+* The LO starts once the supply has settled, so its drivers sit low here.
+RS rfin 0 50
+RLOP lop 0 50
+RLON lon 0 50
+
+* Code 8: D3 tied to the supply, the other pins to ground
+Xdut rfin lop lon bbp bbn 0 0 0 vdd vdd 0 rxfe
+CLP bbp 0 2p
+CLN bbn 0 2p
+
+.control
+set noaskquit
+option method=gear reltol=1e-4
+save v(bbp) v(bbn) v(xdut.xcore.xbias.ra0) v(xdut.xcore.xbias.rb)
+
+op
+let core_a = v(xdut.xcore.xbias.ra0)
+let core_b = v(xdut.xcore.xbias.rb)
+let output_cm = (v(bbp) + v(bbn)) / 2
+echo "op_core_a = $&core_a"
+echo "op_core_b = $&core_b"
+echo "op_output_cm = $&output_cm"
+
+* FAST RAMP
+tran 1n 5u uic
+let output_cm = (v(bbp) + v(bbn)) / 2
+meas tran fast_core_a avg v(xdut.xcore.xbias.ra0) from=4.5u to=5u
+meas tran fast_core_b avg v(xdut.xcore.xbias.rb) from=4.5u to=5u
+meas tran fast_output_cm avg output_cm from=4.5u to=5u
+
+* SLOW RAMP
+alterparam ramp=100u
+reset
+tran 10n 120u uic
+let output_cm = (v(bbp) + v(bbn)) / 2
+meas tran slow_core_a avg v(xdut.xcore.xbias.ra0) from=115u to=120u
+meas tran slow_core_b avg v(xdut.xcore.xbias.rb) from=115u to=120u
+meas tran slow_output_cm avg output_cm from=115u to=120u
+.endc
+.end

@@ -1,0 +1,31 @@
+* LUMPED INDUCTOR, Q = 10 AT 2.44 GHZ
+* The kit has no inductor model; Lg and Ls sit off the drawn core as an ideal L with its series loss.
+.subckt rxfe_inductor A B l=1n
+L1 A mid {l}
+R1 mid B {2*3.14159265*2.44e9*l/10}
+.ends rxfe_inductor
+
+* RECEIVER WITH ITS TEST PORTS
+* OUTP/OUTN are the OTA's own outputs and BBP/BBN the feedback side, so a bench can break either loop.
+.subckt rxfe_core RFIN LOP LON OUTP OUTN BBP BBN CMP CMN VGP VGN D0 D1 D2 D3 VDD VSS
+Xlg RFIN in rxfe_inductor l=8.2n
+Xls src VSS rxfe_inductor l=0.2n
+Xlna in src rf vb1 vb2 VDD VSS lna
+Xmix rf LOP LON ifp ifn VGP VGN VSS mixer
+Xota ifp ifn OUTP OUTN CMP CMN ibota VDD VSS ota
+Xfb ifp ifn BBP BBN VSS tia_fb
+Xbias D0 D1 D2 D3 vb1 vb2 ibota VDD VSS bias
+
+* routing between cells
+XCw1 rf VSS cparasitic c=15f
+XCw2 ifp VSS cparasitic c=10f
+XCw3 ifn VSS cparasitic c=10f
+XCw4 vb1 VSS cparasitic c=20f
+XCw5 vb2 VSS cparasitic c=20f
+XCw6 ibota VSS cparasitic c=20f
+.ends rxfe_core
+
+* TOP LEVEL
+.subckt rxfe RFIN LOP LON BBP BBN D0 D1 D2 D3 VDD VSS
+Xcore RFIN LOP LON BBP BBN BBP BBN BBP BBN VDD VDD D0 D1 D2 D3 VDD VSS rxfe_core
+.ends rxfe

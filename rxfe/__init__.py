@@ -1,0 +1,1 @@
+"""Measurement, trim and model code of the rxfe receiver front end."""

@@ -1,0 +1,35 @@
+"""A copy of the LNA with a double-injection probe at M2's gate, made from the netlist under test."""
+
+import re
+
+PROBE = ("Vloop probe_gate {gate} dc 0 ac {{loop_vac}}\n"
+         "Iloop 0 {gate} dc 0 ac {{loop_iac}}\n")
+
+
+def probed_lna(netlist, device="XM2"):
+    """Subcircuit lna_probed: lna with the gate of `device` moved to a new node behind the probe.
+
+    Vloop runs from the gate's old net (the driving side, x) to probe_gate (the driven side, y).
+    """
+    found = re.search(r"(?ims)^\.subckt lna (.*?)^\.ends\b[^\n]*", netlist)
+    if not found:
+        raise ValueError("no subcircuit lna in the netlist")
+    body = found.group(0)
+    lines = [line for line in body.split("\n") if re.match(rf"(?i){re.escape(device)}\s", line)]
+    if len(lines) != 1:
+        raise ValueError(f"{device} stands {len(lines)} times in lna, not once")
+    words = lines[0].split()
+    gate = words[2]
+    moved = " ".join([words[0], words[1], "probe_gate", *words[3:]])
+    body = body.replace(lines[0], moved, 1)
+    body = re.sub(r"(?i)^\.subckt lna ", ".subckt lna_probed ", body, count=1)
+    body = re.sub(r"(?im)^\.ends\b.*$", PROBE.format(gate=gate) + ".ends lna_probed", body, count=1)
+    return body, gate.lower()
+
+
+def with_probed_lna(top_text):
+    """The level above with its LNA instance using lna_probed."""
+    text, count = re.subn(r"(?im)^(xlna\s.*\s)lna\s*$", r"\1lna_probed", top_text)
+    if count != 1:
+        raise ValueError(f"the LNA instance stands {count} times in the level above, not once")
+    return text

@@ -1,0 +1,48 @@
+"""Running the project's decks from a command bench, at the corner and sample that signoff hands over."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+_FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                      r"no such command|unable to open|undefined parameter|could not find a valid modelname")
+
+
+class SimulationError(RuntimeError):
+    """ngspice stopped, or its log reports an error."""
+
+
+def failures(text):
+    return [match.group(0).strip() for match in _FAILURE.finditer(text)]
+
+
+def deck_from_bench(bench_path, root, header, netlist, params):
+    """A bench deck with the corner's header and the cells in front, and some of its .param defaults replaced.
+
+    Each replaced parameter must stand exactly once in the deck as '.param NAME=VALUE'.
+    """
+    title, body = Path(bench_path).read_text().split("\n", 1)
+    body = body.replace(".include circuits/", f'.include {Path(root).resolve()}/circuits/')
+    for name, value in params.items():
+        body, count = re.subn(rf"(?m)^\.param {re.escape(name)}=\S+$", f".param {name}={value}", body)
+        if count != 1:
+            raise ValueError(f"{bench_path}: '.param {name}=' stands {count} times, not once")
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def run(deck_text, folder, name, minutes=30):
+    """Write NAME.sp in folder, run it, and return its log; fails on a crash or an error in the log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                              timeout=60 * minutes, env=dict(os.environ))
+    text = log.read_text(errors="replace")
+    problems = failures(text)
+    if done.returncode != 0 or problems:
+        raise SimulationError(f"{deck}: exit {done.returncode}; " + "; ".join(problems[:5]))
+    return text

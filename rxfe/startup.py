@@ -1,0 +1,23 @@
+"""Start-up figure: each quantity after a supply ramp over its operating-point value, farthest from 1."""
+
+from rxfe.logs import read_figures
+
+QUANTITIES = ("core_a", "core_b", "output_cm")
+RAMPS = ("fast", "slow")
+
+
+def ratios(text):
+    names = [f"op_{q}" for q in QUANTITIES] + [f"{r}_{q}" for r in RAMPS for q in QUANTITIES]
+    figures = read_figures(text, names)
+    result = {}
+    for quantity in QUANTITIES:
+        reference = figures[f"op_{quantity}"]
+        if not reference > 0:
+            raise ValueError(f"operating point of {quantity} is {reference}: the cell did not start there")
+        for ramp in RAMPS:
+            result[f"{ramp}_{quantity}"] = figures[f"{ramp}_{quantity}"] / reference
+    return result
+
+
+def farthest_from_one(values):
+    return max(values.values(), key=lambda value: abs(value - 1.0))

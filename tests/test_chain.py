@@ -1,0 +1,50 @@
+import math
+
+import pytest
+
+from rxfe import chain
+from rxfe.logs import ReadingError
+
+
+def run_log(amplitude=0.0447, phi=25.0, offset=0.012, stress=None):
+    lines = ["input_amplitude_v           =  1.000000e-03"]
+    lines += [f"power_mw_{theta} = {power:.4f}" for theta, power in zip(chain.PHASES, (3.9, 4.0, 4.2))]
+    for theta in chain.PHASES:
+        value = offset + amplitude * math.cos(math.radians(theta - phi))
+        lines.append(f"bb_{theta}                =  {value:.9e} from=  1.918e-07 to=  2.000e-07")
+    stress = stress or {}
+    for kind in ("vgs", "vgd"):
+        for switch in chain.SWITCH_NODES:
+            for theta in chain.PHASES:
+                name = f"{kind}_{switch}_{theta}"
+                lines.append(f"{name} = {stress.get(name, 1.1):.4e} at= 1e-9")
+    return "\n".join(lines) + "\n"
+
+
+def test_gain_known_answer():
+    assert chain.gain_db(run_log()) == pytest.approx(33.006, abs=1e-3)
+    assert chain.gain_db(run_log(amplitude=0.0224)) == pytest.approx(27.005, abs=1e-3)
+
+
+def test_largest_stress_in_either_order():
+    high_p = run_log(stress={"vgs_p_120": 1.52, "vgs_n_240": 1.31})
+    high_n = run_log(stress={"vgs_p_120": 1.31, "vgs_n_240": 1.52})
+    assert chain.largest(high_p, "vgs") == pytest.approx(1.52)
+    assert chain.largest(high_n, "vgs") == pytest.approx(1.52)
+    assert chain.largest(high_n, "vgd") == pytest.approx(1.1)
+
+
+def test_missing_phase_fails():
+    text = "\n".join(line for line in run_log().splitlines() if not line.startswith("bb_240"))
+    with pytest.raises(ReadingError):
+        chain.gain_db(text)
+
+
+def test_garbled_phase_fails():
+    text = run_log().replace("bb_120                =  ", "bb_120 = x")
+    with pytest.raises(ReadingError):
+        chain.figures(text)
+
+
+def test_power_is_the_mean_of_the_runs():
+    assert chain.power_mw(run_log()) == pytest.approx(4.0333, abs=1e-4)

@@ -1,0 +1,40 @@
+import pytest
+
+from rxfe.probe import probed_lna, with_probed_lna
+
+NETLIST = """* cells
+.subckt other A B
+XM2 A B A A sg13_lv_pmos w=1u l=0.13u
+.ends other
+.subckt lna IN SRC OUT VB1 VB2 VDD VSS
+XM1 DRAIN GATE SRC VSS sg13_lv_nmos w=400u l=0.13u ng=100
+XM2 SRC SENSE VDD VDD sg13_lv_pmos w=140u l=0.13u ng=35
+XCf DRAIN SENSE cap_cmim w=37u l=37u m=1
+.ends lna
+"""
+
+
+def test_gate_moves_behind_the_probe():
+    body, gate = probed_lna(NETLIST)
+    assert gate == "sense"
+    assert "XM2 SRC probe_gate VDD VDD sg13_lv_pmos w=140u l=0.13u ng=35" in body
+    assert "Vloop probe_gate SENSE dc 0 ac {loop_vac}" in body
+    assert "Iloop 0 SENSE dc 0 ac {loop_iac}" in body
+    assert body.startswith(".subckt lna_probed IN SRC OUT VB1 VB2 VDD VSS")
+    assert body.rstrip().endswith(".ends lna_probed")
+    assert "XCf DRAIN SENSE" in body
+    assert "other" not in body
+
+
+def test_missing_device_or_cell_fails():
+    with pytest.raises(ValueError):
+        probed_lna(NETLIST, device="XM7")
+    with pytest.raises(ValueError):
+        probed_lna(NETLIST.replace(".subckt lna ", ".subckt lnb "))
+
+
+def test_top_level_instance():
+    top = "Xlg RFIN in rxfe_inductor l=7.5n\nXlna in src rf vb1 vb2 VDD VSS lna\n"
+    assert "Xlna in src rf vb1 vb2 VDD VSS lna_probed" in with_probed_lna(top)
+    with pytest.raises(ValueError):
+        with_probed_lna("Xlg RFIN in rxfe_inductor l=7.5n\n")

@@ -1,0 +1,51 @@
+# Design failures
+
+Each entry is a failure met while building rxfe, with its cause and the fix.
+
+## Noise source at 290 K read about 317 K
+
+The first NF measurement gave the bench's 50 ohm source resistor the instance parameter `temp` for 290 K.
+A matched 3 dB pad at 85 C then read 3.65 dB instead of 3.49 dB, and at 27 C the source resistor made the
+noise of about 317 K. ngspice does not hold a plain resistor at its instance `temp` in `.noise`.
+The fix: the source resistor is noiseless (`noisy=0`) in every noise bench, and `rxfe.noise` adds its
+4kT0R with T0 = 290 K. The pad case (`tests/cases/pad3db.sp`) now reads 3.49 dB at 85 C and 2.56 dB at -40 C.
+
+## LNA
+
+- **Bias replica set the wrong current.** With 26 uA in an 8 um replica (3.25 uA/um), M1 drew 2.0 mA
+  instead of 1.3 mA, and M2 drew 1.07 mA instead of 0.7 mA at 5 uA/um. The replicas run at Vds near 0.45 V
+  while M1 and M2 see near 1 V, and drain-induced barrier lowering at L = 0.13 um makes up the difference.
+  Fix: M1 uses 4 um fingers like its replica, and the bias cell's replica densities were recalibrated
+  against the LNA (1.8 uA/um for VB1, 3 uA/um for VB2 in the first cut).
+- **NF of 9.8 dB at ss_cold with the held-on switch at gate = VDD.** With only 0.54 to 0.6 V of gate
+  drive the switch had 121 ohm at tt, 349 ohm at ss_hot and 1.44 kohm at ss_cold, and its noise swamped the
+  LNA. Fix: the noise benches hold the on switch's gate at its level in the LO's high half (VDD + 0.55 V),
+  where it has the 25 to 30 ohm it has while commutating.
+- **First "M2 gate grounded" run was wrong.** A large capacitor behind the probe also grounded the
+  coupling capacitor's plate and loaded the drain with 2 pF (|Zd| fell from 75 to 26 ohm). Fix: break the
+  gate with a large resistor and ground only M2's gate in that run.
+- **Gain about 6 dB below plan with Rf = 1.6 kohm.** M1 at 1.3 mA in 400 um sits near weak inversion, so
+  wT/w is about 2.1, not 3.5, and alpha into the pair is about 0.5. Fix: Rf was raised (see the TIA entries).
+
+## Switch pair and TIA
+
+- **First-stage loads too weak.** At 12u/1u the OTA's PMOS loads could not carry the pair current, the CMFB
+  saturated and the output CM sat 53 mV high. Fix: loads of 60u/2u.
+- **OTA input noise 6.9 nV/sqrt(Hz) at 1 MHz.** Flicker noise of a 48u/0.5u pair and of the loads
+  dominated. Fix: a 200u/1u pair at about 175 uA and longer, larger loads (3.9 nV/sqrt(Hz) at tt).
+- **OTA DC gain 48 to 53 dB.** Long-channel NMOS in weak inversion have gm/gds near 24 even at L = 1 um.
+  Fix: a small cross-coupled PMOS pair on the first stage and 4 um output sinks (60.6 dB at tt; ss_hot still
+  reads 57.4 dB).
+- **CM phase margin of -3.5 degrees.** With the whole load current steered by the CMFB the CM loop crossed
+  near 100 MHz, above the 8 MHz pole of the load gates. Fix: split CMFB tails with a 12.5 kohm degeneration
+  resistor between them, 40 uA branches and smaller loads.
+- **Split load latched the output CM at 0.29 V.** A fixed 75% share of the load current exceeded the pair
+  current once the input CM fell. Fix: loads wholly set by the CMFB.
+- **Second CM path through Rf.** Output CM returns through Rf to the input CM and through the tail's output
+  conductance to the output, with a gain above 1. A CM probe at CMP/CMN alone leaves it closed and reads a
+  loop gain that starts at -180 degrees. Fix: the ota bench breaks the CM loop at the OTA outputs, where
+  every CM path passes.
+- **Differential PM of 45 degrees with a 390 ohm nulling resistor.** Fix: 1.5 kohm puts the zero near the
+  output pole (56 to 78 degrees over the corners).
+- **Dead state confirmed.** Without the CM start-up pull-downs, a 100 us ramp at ss_cold ended with the
+  output CM at 6.8 mV. With them, every corner and both ramps end at the operating point.
