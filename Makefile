@@ -30,6 +30,11 @@ table: $(VENV)/ready
 	-signoff sim signoff/rxfe.toml lna --corner tt
 	python3 trim/make_table.py build/signoff/rxfe.sim.lna/spec/lna/tt/run.log > trim/table.csv
 
+# ONE-OFF RECORDS OUTSIDE CI
+# M1's saturation margin at code 15 at both slow corners, and Re(Zin) with M2 active and with its gate grounded.
+review: $(VENV)/ready
+	for corner in ss_hot ss_cold tt; do signoff sim signoff/rxfe.toml review --corner $$corner --schematic || exit 1; done
+
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q -r requirements.txt

@@ -5,11 +5,16 @@ import re
 PROBE = ("Vloop probe_gate {gate} dc 0 ac {{loop_vac}}\n"
          "Iloop 0 {gate} dc 0 ac {{loop_iac}}\n")
 
+# The gate keeps its bias through the large resistor and is held at AC ground against M2's source.
+GROUNDED = ("Rloop probe_gate {gate} 1e9 noisy=0\n"
+            "Cloop probe_gate VDD 1e-6\n")
 
-def probed_lna(netlist, device="XM2"):
+
+def probed_lna(netlist, device="XM2", grounded=False):
     """Subcircuit lna_probed: lna with the gate of `device` moved to a new node behind the probe.
 
     Vloop runs from the gate's old net (the driving side, x) to probe_gate (the driven side, y).
+    With grounded=True the gate is instead AC-grounded, which opens the noise-feedback loop.
     """
     found = re.search(r"(?ims)^\.subckt lna (.*?)^\.ends\b[^\n]*", netlist)
     if not found:
@@ -23,7 +28,8 @@ def probed_lna(netlist, device="XM2"):
     moved = " ".join([words[0], words[1], "probe_gate", *words[3:]])
     body = body.replace(lines[0], moved, 1)
     body = re.sub(r"(?i)^\.subckt lna ", ".subckt lna_probed ", body, count=1)
-    body = re.sub(r"(?im)^\.ends\b.*$", PROBE.format(gate=gate) + ".ends lna_probed", body, count=1)
+    insert = (GROUNDED if grounded else PROBE).format(gate=gate)
+    body = re.sub(r"(?im)^\.ends\b.*$", insert + ".ends lna_probed", body, count=1)
     return body, gate.lower()
 
 

@@ -38,3 +38,11 @@ def test_top_level_instance():
     assert "Xlna in src rf vb1 vb2 VDD VSS lna_probed" in with_probed_lna(top)
     with pytest.raises(ValueError):
         with_probed_lna("Xlg RFIN in rxfe_inductor l=7.5n\n")
+
+
+def test_grounded_gate():
+    body, gate = probed_lna(NETLIST, grounded=True)
+    assert "XM2 SRC probe_gate VDD VDD" in body
+    assert "Rloop probe_gate SENSE 1e9 noisy=0" in body
+    assert "Cloop probe_gate VDD 1e-6" in body
+    assert "Vloop" not in body

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, and the plan was then fixed.
+A second review of the plan added cases A to C. The table keeps each failing case, its severity, the fix
+(or the reason for none) and the test or run that covers it. Rows and benches are those of
+``signoff/rxfe.toml``; a row still missed is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The gain follows x/((Rs+Rg)+(Rs-Rg)x) with x = gm1(code)/gm1(8), not R(8)/R(code). Linear segments
+       reach only +2.2/-2.5 dB at tt, and a 30.0 dB reading at ss_hot trims to 31.9 dB.
+     - high
+     - Per-code table from the lna bench at tt (``make table``), non-binary segments (1 : 2.02 : 4.08 : 7.96)
+       after a squarer in the bias cell, and an error where no code brings the gain within 0.5 dB.
+     - Rows ``trim_reach_down`` and ``trim_reach_up`` (lna bench, every corner; still missed, see pending),
+       the trim bench, and ``tests/test_trim.py`` (a 29.6 dB reading against a +2.2 dB table must fail).
+   * - 2
+     - At ss_hot, code 15, 4.5 to 4.9 mA through a 166 to 221 ohm Rd leaves M1's drain at 0.01 to 0.27 V.
+     - high
+     - M1 at 1.2 mA at code 8 in weak to moderate inversion (400 um), code 15 at 3.8 mA at ss_hot, Rd of
+       120 ohm.
+     - Row ``trim_reach_up`` at ss_hot, and a run outside CI of M1's Vds minus Vdsat at code 15
+       (``make review``, in the table below).
+   * - 3
+     - With every output at 0 V the input pair, loads and output stage of the OTA are off: a dead state.
+     - high
+     - Common-mode start-up in ``ota`` that pulls the first-stage outputs down until the sensed output common
+       mode rises. Without it a 100 us ramp at ss_cold ended with the output CM at 6.8 mV.
+     - Row ``startup`` (startup bench, 1 ns and 100 us ramps, both cores and the OTA output CM, every corner).
+   * - 4
+     - ngspice gives the source resistor 4kTR at the circuit's temperature, so NF reads low hot and high cold.
+     - high
+     - The source resistor is noiseless and the measurement adds 4kT0R with T0 = 290 K. The instance
+       parameter ``temp`` was tried first and does not hold a resistor at 290 K in ngspice.
+     - ``tests/test_noise.py``: a matched 3 dB pad reads 3.49 dB at 85 C and 2.56 dB at -40 C through ngspice.
+   * - 5
+     - With both gates biased at VDD inside the cell, the benches cannot hold one switch on.
+     - high
+     - Gate-bias resistors end at VGP and VGN. The noise, loop and OTA benches hold the on switch's gate at its
+       level in the LO's high half (VDD + 0.55 V) and the other at 0 V, because at VDD the on switch has only
+       0.6 V of drive (121 ohm at tt, 1.4 kohm at ss_cold).
+     - lna bench figures ``switch_on_vgs_v`` and ``switch_off_vgs_v``; ``model_agreement`` waits for the model.
+   * - 6
+     - With the CMFB sense inside the OTA, a probe at the outputs leaves the CM loop closed.
+     - high
+     - Sense inputs CMP and CMN. Output CM also returns through Rf to the input pair, so the ota bench breaks
+       the CM loop at the OTA outputs with common-mode injection, where every CM path passes.
+     - Row ``ota_cm_pm`` and the planted fault ``tests/faults/cmfb_degeneration.patch``, which must fail it.
+   * - 7
+     - The switch branch loads the drain, so M2 senses less than Rd and alpha is higher than planned.
+     - medium
+     - Cc of 0.49 pF. Rf was refitted to 3.37 kohm for 33 dB because wT/w came out near 2.1.
+     - Re(Zin) with M2 active and with its gate AC-grounded (below), row ``s11`` at the selected code, row
+       ``function_typical``.
+   * - 8
+     - The LNA noise output at M1's drain over-weights the switch's noise and counts it twice.
+     - medium
+     - Output at the held-on switch's IF node. The OTA's and the feedback network's own noise there at
+       2.44 GHz is left out of the LNA figure, because it does not reach baseband and the baseband estimate
+       counts them.
+     - Row ``lna_nf`` (lna bench); the baseband noise bench comes with the model.
+   * - 9
+     - Linear segments force a 0.9 dB top step, and a model reading 1 dB off passes into the trimmed gain.
+     - medium
+     - Budget of 0.4 dB quantization, 0.2 dB table and 0.4 dB model error; largest step 0.44 dB at tt.
+     - Rows ``conversion_gain`` (four corners) and ``gain_mismatch`` (five samples).
+   * - 10
+     - CPU time was under-counted; a long p1db search or faults on trim rows would not fit CI.
+     - medium
+     - p1db uses four levels with its minutes set; the planted fault aims at the ota bench.
+     - One timed ``signoff run``, with the bench times in the README.
+   * - 11
+     - An LO starting at 0 V or before the TIA settles overstresses the switches.
+     - medium
+     - The bench LO starts at its mean level; the datasheet states that the LO starts once the supply has
+       settled.
+     - Rows ``switch_gate_source`` and ``switch_gate_drain`` (chain bench, every corner).
+   * - A
+     - An ota bench with both switches on joins INP to INN, the loop crosses near 1.4 MHz and the margin reads
+       above 90 degrees.
+     - high
+     - The ota bench holds one switch on and the other off through VGP and VGN.
+     - Row ``ota_pm``.
+   * - B
+     - The DSB figure used the LNA noise of the middle code, while a chip trimmed to code 0 has 1/x more
+       M1 noise.
+     - medium
+     - The trim bench runs the LNA noise analysis at the selected code and prints it against the 4.5 dB
+       limit; the model's DSB figure will take that F_LNA.
+     - Row ``lna_nf_selected`` (trim bench); ``dsb_nf`` waits for the model.
+   * - C
+     - The LNA's noise-feedback loop had no stability check; an out-of-band oscillation at code 15 would pass
+       every row.
+     - medium
+     - A double-injection probe at M2's gate, swept from 1 MHz to 100 GHz at codes 0, 8 and 15.
+     - Row ``lna_loop_stability`` (least distance of T from -1 at least 0.5, every corner).

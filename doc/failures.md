@@ -49,3 +49,26 @@ The fix: the source resistor is noiseless (`noisy=0`) in every noise bench, and 
   output pole (56 to 78 degrees over the corners).
 - **Dead state confirmed.** Without the CM start-up pull-downs, a 100 us ramp at ss_cold ended with the
   output CM at 6.8 mV. With them, every corner and both ramps end at the operating point.
+
+## Trim reach
+
+The lna bench at tt reads -3.13 dB at code 0 and +1.93 dB at code 15 against the required 3.5 dB each way,
+although the bias cell alone moves gm1 from 0.53 to 1.99 times its code-8 value in place. Re(Zin) at code 8
+is 53 ohm even with Ls near zero. Most of the input's real part comes from M1's Cgd into a strongly
+capacitive drain (Rd in parallel with M1's drain capacitance, M2's gate path and the Cc branch). That
+part grows with gm1 like the Ls term, so the gain saturates as gm1 rises. Cgs also grows about 30% from
+code 8 to code 15 and detunes the input (Im(Zin) from -47 ohm at code 0 to +18 ohm at code 15).
+
+- **Attempt 1: more current at the top codes.** Shortening the fixed part of core A's resistor to 0.7 and
+  0.5 of its length raised the code-15 current to 5.4 and 7.5 mA. The reach up fell to +1.61 and
+  +1.12 dB, because code 8 moved up into the flat part of the gain curve (G8 rose only 0.7 dB for 2.4 dB
+  more current), and M1's Vds at code 15 fell to 0.56 and 0.30 V. Reverted.
+- **Attempt 2: a narrower M1.** At 300 um and 200 um (same current, replica scaled) with Lg retuned for the
+  match, the reach was no better (+2.0/-2.9 dB at 300 um, Lg 10 nH). The larger reach seen with Lg well
+  below resonance came only from detuning and cost S11 (-4 to -6 dB at code 8). Reverted.
+- **Lg and Ls.** Lg from 7.5 to 10 nH and Ls from 0.15 to 0.3 nH trade the reach up (+2.3 to +1.3 dB)
+  against S11 at code 0. Lg = 8.2 nH and Ls = 0.2 nH were kept (S11 -8.9, -17.6 and -10.0 dB at codes 0, 8
+  and 15 at tt).
+
+Not yet tried: a cascode on M1, which would take Cgd off the drain node. It changes the LNA's contents
+and its headroom at ss_hot, so it needs the plan's review first.
