@@ -7,14 +7,7 @@ rxfe chain: zero-IF conversion gain in three phases, supply power and switch str
 .param period={1/freq}
 .param prf_dbm=-50
 .param vemf={sqrt(8*50*1e-3*pwr(10,prf_dbm/10))}
-.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
-
-* SUPPLY AND CODE PINS
-VDD vdd 0 {vdd}
-VD0 d0 0 {vdd*b0}
-VD1 d1 0 {vdd*b1}
-VD2 d2 0 {vdd*b2}
-VD3 d3 0 {vdd*b3}
+.include benches/supply.inc
 
 * RF TONE AT THE LO FREQUENCY
 VRF emf 0 dc 0 sin(0 {vemf} {freq} 0 0 {phase})

@@ -2,29 +2,12 @@ rxfe lna: noise figure, input match and trim reach with one switch held on
 .include circuits/rxfe.spice
 
 .param code=8
-.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
-
-* The on switch's gate is held at its level in the LO's high half, so it has the resistance it has while commutating.
-.param gate_on={vdd+0.55}
-
-* SUPPLY, CODE PINS, SWITCH GATES
-VDD vdd 0 {vdd}
-VD0 d0 0 {vdd*b0}
-VD1 d1 0 {vdd*b1}
-VD2 d2 0 {vdd*b2}
-VD3 d3 0 {vdd*b3}
-VGP vgp 0 {gate_on}
-VGN vgn 0 0
+.include benches/supply.inc
+.include benches/held_switch.inc
 
 * SOURCE, NOISELESS; THE MEASUREMENT ADDS ITS 4KT0R
 VRF emf 0 dc 0 ac 1
 RS emf rfin 50 noisy=0
-
-* LO DRIVERS IDLE AT THEIR MEAN
-VLOP lop_emf 0 0.6
-VLON lon_emf 0 0.6
-RLOP lop_emf lop 50
-RLON lon_emf lon 50
 
 Xdut rfin lop lon bbp bbn bbp bbn bbp bbn vgp vgn d0 d1 d2 d3 vdd 0 rxfe_core
 CLP bbp 0 2p

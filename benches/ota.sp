@@ -2,26 +2,9 @@ rxfe ota: differential and common-mode loop gain of the TIA by double injection
 .include circuits/rxfe.spice
 
 .param code=8
-.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
-
-* One switch is held on and the other off, as during each LO half. Both on would join the inputs and hide the margin.
-.param gate_on={vdd+0.55}
-
-* SUPPLY, CODE PINS, SWITCH GATES
-VDD vdd 0 {vdd}
-VD0 d0 0 {vdd*b0}
-VD1 d1 0 {vdd*b1}
-VD2 d2 0 {vdd*b2}
-VD3 d3 0 {vdd*b3}
-VGP vgp 0 {gate_on}
-VGN vgn 0 0
-
-* RF SOURCE AND IDLE LO DRIVERS
+.include benches/supply.inc
+.include benches/held_switch.inc
 RS rfin 0 50
-VLOP lop_emf 0 0.6
-VLON lon_emf 0 0.6
-RLOP lop_emf lop 50
-RLON lon_emf lon 50
 
 * LOOP BREAK AT THE OTA OUTPUTS
 * Every loop passes here: the feedback network, the loads and CMP/CMN sit on the far side. The common-mode

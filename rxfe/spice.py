@@ -20,10 +20,17 @@ def failures(text):
 def deck_from_bench(bench_path, root, header, netlist, params):
     """A bench deck with the corner's header and the cells in front, and some of its .param defaults replaced.
 
+    Includes of the project's own files become absolute; others stay relative to the run folder.
     Each replaced parameter must stand exactly once in the deck as '.param NAME=VALUE'.
     """
     title, body = Path(bench_path).read_text().split("\n", 1)
-    body = body.replace(".include circuits/", f'.include {Path(root).resolve()}/circuits/')
+    root = Path(root).resolve()
+
+    def absolute(match):
+        name = match.group(1)
+        return f".include {root / name}" if (root / name).is_file() else match.group(0)
+
+    body = re.sub(r"(?m)^\.include ([^/$\s]\S*)$", absolute, body)
     for name, value in params.items():
         body, count = re.subn(rf"(?m)^\.param {re.escape(name)}=\S+$", f".param {name}={value}", body)
         if count != 1:

@@ -10,13 +10,17 @@ def test_failures_found():
 
 
 def test_deck_from_bench(tmp_path):
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "rxfe.spice").write_text("* top\n")
     bench = tmp_path / "b.sp"
-    bench.write_text("title line\n.include circuits/rxfe.spice\n.param code=8\n.param phase=0\nX1 a b c\n.end\n")
+    bench.write_text("title line\n.include circuits/rxfe.spice\n.include probed.spice\n.param code=8\n.param phase=0\n"
+                     "X1 a b c\n.end\n")
     text = spice.deck_from_bench(bench, tmp_path, "/h.spice", "/n.spice", {"code": 13})
     lines = text.split("\n")
     assert lines[:3] == ["title line", ".include /h.spice", ".include /n.spice"]
     assert ".param code=13" in lines and ".param code=8" not in lines
     assert f".include {tmp_path.resolve()}/circuits/rxfe.spice" in lines
+    assert ".include probed.spice" in lines
 
 
 def test_missing_parameter_fails(tmp_path):

@@ -70,5 +70,11 @@ code 8 to code 15 and detunes the input (Im(Zin) from -47 ohm at code 0 to +18 o
   against S11 at code 0. Lg = 8.2 nH and Ls = 0.2 nH were kept (S11 -8.9, -17.6 and -10.0 dB at codes 0, 8
   and 15 at tt).
 
-Not yet tried: a cascode on M1, which would take Cgd off the drain node. It changes the LNA's contents
-and its headroom at ss_hot, so it needs the plan's review first.
+- **Attempt 3: a cascode on M1.** A 400 um cascode with its gate on an rppd divider from VDD took Cgd off
+  the drain, and the reach opened to +6.8/-7.2 dB at tt (6.0 to 11.2 dB over the corners), with S11 at
+  -19 dB (Lg 9 nH, Ls 0.4 nH). It cost 2.7 to 4.4 dB of gain at code 8, and the LNA noise figure at tt rose
+  from 2.5 to between 4.1 and 5.2 dB (cascode 100 to 400 um, gate at 0.8 to 0.9 VDD), above the 4.5 dB limit
+  at the slow corners. Rd (28%) and the cascode (17%) made most of the noise, because the cascode's loss
+  lowers the current delivered into the drain node. Reverted. The next step is a cascode with more M1
+  current and a trim range cut to about +-4 dB, which changes the LNA's contents and current budget and so
+  goes through the plan's review first.
