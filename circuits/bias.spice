@@ -36,7 +36,7 @@ XMPQ1 nq4 nq4 VDD VDD sg13_lv_pmos w=16u l=1u ng=4
 XMPQ2 VB1 nq4 VDD VDD sg13_lv_pmos w=16u l=1u ng=4            $ 1:1 to the replica
 
 * VB1 REPLICA
-XMNR1 VB1 VB1 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2         $ two 5 um fingers of M1
+XMNR1 VB1 VB1 VSS VSS sg13_lv_nmos w=5.88u l=0.13u ng=2       $ M1 at 1.25 mA behind its cascode
 XCB1 VB1 VSS cap_cmim w=30u l=30u m=1                         $ 1.35 pF, shunts RF from M1's gate
 
 * CORE B

@@ -4,8 +4,14 @@
 XCin IN GATE cap_cmim w=50u l=50u m=1                   ; 3.75 pF, 17 ohm at 2.44 GHz, retuned into Lg
 XRg1 VB1 GATE VSS rppd w=0.5u l=20u b=0                 ; 10 kohm, well above the gate node impedance to keep its noise low
 
-* MAIN DEVICE
-XM1 DRAIN GATE SRC VSS sg13_lv_nmos w=400u l=0.13u ng=100  ; weak to moderate inversion at 1.3 mA, 4 um fingers as in the VB1 replica
+* MAIN DEVICE AND CASCODE
+* The cascode takes M1's Cgd off the drain. Without it, Cgd into the capacitive drain adds an input real
+* part that grows with gm1, and the trim could not move the gain 3.5 dB either way.
+XM1 MID GATE SRC VSS sg13_lv_nmos w=400u l=0.13u ng=100   ; weak to moderate inversion at 1.25 mA, 4 um fingers as in the VB1 replica
+XM3 DRAIN CASC MID VSS sg13_lv_nmos w=400u l=0.13u ng=100  ; as wide as M1, so its source node loses little signal
+XRc1 VDD CASC VSS rppd w=0.5u l=20.3u b=0                 ; 10.6 kohm, cascode gate at 0.78 VDD
+XRc2 CASC VSS VSS rppd w=0.5u l=72u b=0                   ; 37.4 kohm, 25 uA in the divider
+XCcas CASC VSS cap_cmim w=36.5u l=36.5u m=1               ; 2 pF, AC ground for the cascode gate
 XRd VDD DRAIN VSS rppd w=16u l=7.1u b=0                  ; 120 ohm, at most 0.55 V drop at the top code
 
 * NOISE FEEDBACK
@@ -20,6 +26,8 @@ XCc DRAIN OUT cap_cmim w=18u l=18u m=1                  ; 0.49 pF, sets |Zd| and
 XCw1 GATE VSS cparasitic c=20f
 XCw2 DRAIN VSS cparasitic c=20f
 XCw3 SRC VSS cparasitic c=20f
+XCw6 MID VSS cparasitic c=10f
+XCw7 CASC VSS cparasitic c=10f
 XCw4 SENSE VSS cparasitic c=10f
 XCw5 OUT VSS cparasitic c=10f
 
