@@ -30,10 +30,10 @@ table: $(VENV)/ready
 	-signoff sim signoff/rxfe.toml lna --corner tt
 	python3 trim/make_table.py build/signoff/rxfe.sim.lna/spec/lna/tt/run.log > trim/table.csv
 
-# ONE-OFF RECORDS OUTSIDE CI
-# M1's saturation margin at code 15 at both slow corners, and Re(Zin) with M2 active and with its gate grounded.
+# ONE-OFF RECORDS
+# M1's and the cascode's saturation margins at code 15, and Re(Zin) with M2 active and with its gate grounded.
 review: $(VENV)/ready
-	for corner in ss_hot ss_cold tt; do signoff sim signoff/rxfe.toml review --corner $$corner --schematic || exit 1; done
+	-signoff sim signoff/rxfe.toml lna_feedback --corner ss_hot,ss_cold,tt --schematic
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)

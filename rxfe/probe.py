@@ -6,8 +6,10 @@ PROBE = ("Vloop probe_gate {gate} dc 0 ac {{loop_vac}}\n"
          "Iloop 0 {gate} dc 0 ac {{loop_iac}}\n")
 
 # The gate keeps its bias through the large resistor and is held at AC ground against M2's source.
+# A dummy copy of the device, its drain to VSS, keeps the same gate load on the sensed net.
 GROUNDED = ("Rloop probe_gate {gate} 1e9 noisy=0\n"
-            "Cloop probe_gate VDD 1e-6\n")
+            "Cloop probe_gate VDD 1e-6\n"
+            "{dummy}\n")
 
 
 def probed_lna(netlist, device="XM2", grounded=False):
@@ -28,7 +30,8 @@ def probed_lna(netlist, device="XM2", grounded=False):
     moved = " ".join([words[0], words[1], "probe_gate", *words[3:]])
     body = body.replace(lines[0], moved, 1)
     body = re.sub(r"(?i)^\.subckt lna ", ".subckt lna_probed ", body, count=1)
-    insert = (GROUNDED if grounded else PROBE).format(gate=gate)
+    dummy = " ".join([words[0] + "_dummy", "VSS", gate, *words[3:]])
+    insert = (GROUNDED if grounded else PROBE).format(gate=gate, dummy=dummy)
     body = re.sub(r"(?im)^\.ends\b.*$", insert + ".ends lna_probed", body, count=1)
     return body, gate.lower()
 

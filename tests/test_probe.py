@@ -45,4 +45,5 @@ def test_grounded_gate():
     assert "XM2 SRC probe_gate VDD VDD" in body
     assert "Rloop probe_gate SENSE 1e9 noisy=0" in body
     assert "Cloop probe_gate VDD 1e-6" in body
+    assert "XM2_dummy VSS SENSE VDD VDD sg13_lv_pmos w=140u l=0.13u ng=35" in body
     assert "Vloop" not in body

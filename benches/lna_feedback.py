@@ -11,8 +11,10 @@ set noaskquit
 alterparam code = 15
 reset
 op
-let margin = v(xdut.xlna.drain) - v(xdut.src) - @n.xdut.xlna.xm1.nsg13_lv_nmos[vdss]
-echo "m1_saturation_margin_code15_v = $&margin"
+let m1 = v(xdut.xlna.mid) - v(xdut.src) - @n.xdut.xlna.xm1.nsg13_lv_nmos[vdss]
+let m3 = v(xdut.xlna.drain) - v(xdut.xlna.mid) - @n.xdut.xlna.xm3.nsg13_lv_nmos[vdss]
+echo "m1_margin_code15_v = $&m1"
+echo "cascode_margin_code15_v = $&m3"
 alterparam code = 8
 reset
 ac lin 1 2.44e9 2.44e9
@@ -30,11 +32,11 @@ netlist = os.environ["SIGNOFF_NETLIST"]
 deck = spice.deck_from_bench(root / "benches" / "lna.sp", root, header, netlist, {"code": 8})
 deck = re.sub(r"(?ms)^\.control$.*^\.endc$\n", CONTROL, deck)
 
-# M2 ACTIVE
-active = spice.run(deck, folder, "active")
-figures = read_figures(active, ["m1_saturation_margin_code15_v", "re_zin_ohm"])
-print(f"m1_saturation_margin_code15_v = {figures['m1_saturation_margin_code15_v']:.4f}")
-print(f"re_zin_m2_active_ohm = {figures['re_zin_ohm']:.3f}")
+# LOOP CLOSED
+closed = read_figures(spice.run(deck, folder, "closed"), ["m1_margin_code15_v", "cascode_margin_code15_v", "re_zin_ohm"])
+print(f"m1_margin_code15_v = {closed['m1_margin_code15_v']:.4f}")
+print(f"cascode_margin_code15_v = {closed['cascode_margin_code15_v']:.4f}")
+print(f"re_zin_closed_ohm = {closed['re_zin_ohm']:.3f}")
 
 # M2 GATE AC-GROUNDED
 grounded, _ = probed_lna(Path(netlist).read_text(), grounded=True)
@@ -42,5 +44,6 @@ grounded, _ = probed_lna(Path(netlist).read_text(), grounded=True)
 (folder / "rxfe_probed.spice").write_text(with_probed_lna((root / "circuits" / "rxfe.spice").read_text()))
 included = f".include {folder}/lna_probed.spice\n.include {folder}/rxfe_probed.spice\n"
 deck = re.sub(r"(?m)^\.include \S*/circuits/rxfe\.spice$\n", included, deck)
-figures = read_figures(spice.run(deck, folder, "grounded"), ["re_zin_ohm"])
-print(f"re_zin_m2_grounded_ohm = {figures['re_zin_ohm']:.3f}")
+opened = read_figures(spice.run(deck, folder, "open"), ["re_zin_ohm"])
+print(f"re_zin_open_ohm = {opened['re_zin_ohm']:.3f}")
+print(f"real_part_ratio = {closed['re_zin_ohm'] / opened['re_zin_ohm']:.4f}")

@@ -25,12 +25,12 @@ at VDD through their own ports (VGP, VGN), and the TIA's virtual grounds take th
 
 | Cell | File | Contents |
 | --- | --- | --- |
-| `lna` | `circuits/lna.spice` | M1 (400 um, L = 0.13 um), M2 (PMOS noise feedback), Rd = 120 ohm, DC block, M2 gate coupling, Cc = 0.49 pF |
+| `lna` | `circuits/lna.spice` | M1 (400 um, L = 0.13 um) with a 400 um cascode, M2 (PMOS noise feedback), Rd = 120 ohm, DC block, M2 gate coupling, Cc = 0.49 pF |
 | `mixer` | `circuits/mixer.spice` | two switches of two 16 um units each (A B B A), 1 pF LO coupling, 10 kohm gate bias to VGP and VGN |
 | `ota` | `circuits/ota.spice` | two-stage Miller OTA, 200/1 um NMOS input pair, CMFB from CMP/CMN against VDD/2, common-mode start-up |
 | `tia_fb` | `circuits/tia_fb.spice` | Rf = 3.37 kohm, Cf = 9.45 pF (5 MHz), Cin = 6 pF |
 | `bias` | `circuits/bias.spice` | core A with the 4-bit rppd trim and a squarer into the VB1 replica; core B for VB2 and IBOTA |
-| `rxfe` | `circuits/rxfe.spice` | top level: Lg = 8.2 nH and Ls = 0.2 nH as lumped Q = 10 models, the five cells, VGP/VGN to VDD |
+| `rxfe` | `circuits/rxfe.spice` | top level: Lg = 9 nH and Ls = 0.4 nH as lumped Q = 10 models, the five cells, VGP/VGN to VDD |
 
 ## Results
 

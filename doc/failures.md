@@ -50,6 +50,25 @@ The fix: the source resistor is noiseless (`noisy=0`) in every noise bench, and 
 - **Dead state confirmed.** Without the CM start-up pull-downs, a 100 us ramp at ss_cold ended with the
   output CM at 6.8 mV. With them, every corner and both ramps end at the operating point.
 
+## Bias cell
+
+- **Trim too flat with a plain mirror.** With the LNA without cascode, gm1 went only as R^-0.9, so steps of
+  at most 0.8 dB forced x(15) to about 3.3 (6 to 7 mA at ss_hot). M1 in moderate inversion has gm going as
+  I^0.65 and the strong-inversion core's current goes as R^-1.5. Fix: a weak-inversion squarer (core A
+  squared over core B) before the replica, and refitted segments.
+- **Core A lost headroom at low R.** MNA2 went into triode and the core current stopped rising, so the
+  top trim steps did nothing. Fix: wide, long PMOS and a resistor range kept above that point.
+- **Start-up pull-up too strong.** At large R (code 0, cold) the start-up node rose to 0.2 to 0.5 V and the
+  kick device stayed partly on. Fix: a 0.15u/20u pull-up, which leaves the node at 2 to 12 mV.
+- **First squarer too weak.** With loop devices at W/L 20 the output rose only as core A to the power 1.27.
+  Fix: W/L 80 (the output device at 240 um).
+- **Bench node clash.** ngspice node names ignore case, so the code pin D1 merged with a bench drain node
+  d1 and the matrix went singular. Fix: the bench nodes were renamed (a bench fault, not the cell's).
+- **Trim overshoot at ss_cold.** The strong-inversion core's current goes as 1/(mu R^2), so M1 carried only
+  0.47 mA at ss_cold against 1.18 mA at tt. The compressive gain law then moved the gain twice as far per
+  code there: a 31.3 dB reading picked code 14 from the tt table (+1.71 dB) and landed at 34.44 dB. Fix:
+  the bias cell reworked for a gm1 that holds over the corners (see below).
+
 ## Trim reach
 
 The lna bench at tt reads -3.13 dB at code 0 and +1.93 dB at code 15 against the required 3.5 dB each way,
@@ -67,14 +86,16 @@ code 8 to code 15 and detunes the input (Im(Zin) from -47 ohm at code 0 to +18 o
   match, the reach was no better (+2.0/-2.9 dB at 300 um, Lg 10 nH). The larger reach seen with Lg well
   below resonance came only from detuning and cost S11 (-4 to -6 dB at code 8). Reverted.
 - **Lg and Ls.** Lg from 7.5 to 10 nH and Ls from 0.15 to 0.3 nH trade the reach up (+2.3 to +1.3 dB)
-  against S11 at code 0. Lg = 8.2 nH and Ls = 0.2 nH were kept (S11 -8.9, -17.6 and -10.0 dB at codes 0, 8
-  and 15 at tt).
-
+  against S11 at code 0. Without the cascode Lg = 8.2 nH and Ls = 0.2 nH were the best (S11 -8.9, -17.6 and
+  -10.0 dB at codes 0, 8 and 15 at tt).
 - **Attempt 3: a cascode on M1.** A 400 um cascode with its gate on an rppd divider from VDD took Cgd off
-  the drain, and the reach opened to +6.8/-7.2 dB at tt (6.0 to 11.2 dB over the corners), with S11 at
-  -19 dB (Lg 9 nH, Ls 0.4 nH). It cost 2.7 to 4.4 dB of gain at code 8, and the LNA noise figure at tt rose
-  from 2.5 to between 4.1 and 5.2 dB (cascode 100 to 400 um, gate at 0.8 to 0.9 VDD), above the 4.5 dB limit
-  at the slow corners. Rd (28%) and the cascode (17%) made most of the noise, because the cascode's loss
-  lowers the current delivered into the drain node. Reverted. The next step is a cascode with more M1
-  current and a trim range cut to about +-4 dB, which changes the LNA's contents and current budget and so
-  goes through the plan's review first.
+  the drain, and the reach opened to +6.8/-7.2 dB at tt with S11 at -19 dB (Lg 9 nH, Ls 0.4 nH). It cost
+  2.7 to 4.4 dB of gain at code 8, and the LNA noise figure at tt rose from 2.5 to between 4.1 and 5.2 dB
+  (cascode 100 to 400 um, gate at 0.8 to 0.9 VDD). Rd (28%) and the cascode (17%) made most of the noise.
+  Reverted at first.
+- **Attempt 4: the cascode with M1's current restored.** The cause of attempt 3's loss was M1's own
+  current: behind the cascode its Vds fell from 1.05 V to 0.45 V, and the VB1 replica, which mirrors with a
+  DIBL error, then gave only 0.78 mA. With the replica narrowed 1.7 times M1 is back at 1.25 mA, the gain at
+  code 8 matches the design without cascode, the NF is 3.17 dB at tt, and the reach is -4.97/+5.12 dB
+  (4.28 to 7.87 dB over the corners). Adopted, with the cascode gate at 0.78 VDD so that M1 and the cascode
+  both keep headroom at the top codes. The change went through its own review (doc/design_review.rst).
