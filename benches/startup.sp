@@ -19,14 +19,16 @@ CLN bbn 0 2p
 .control
 set noaskquit
 option method=gear reltol=1e-4
-save v(bbp) v(bbn) v(xdut.xcore.xbias.ra0) v(xdut.xcore.xbias.rb)
+save v(bbp) v(bbn) v(xdut.xcore.xbias.ra0) v(xdut.xcore.xbias.rb) v(xdut.xcore.xbias.rc)
 
 op
 let core_a = v(xdut.xcore.xbias.ra0)
 let core_b = v(xdut.xcore.xbias.rb)
+let core_c = v(xdut.xcore.xbias.rc)
 let output_cm = (v(bbp) + v(bbn)) / 2
 echo "op_core_a = $&core_a"
 echo "op_core_b = $&core_b"
+echo "op_core_c = $&core_c"
 echo "op_output_cm = $&output_cm"
 
 * FAST RAMP
@@ -34,6 +36,7 @@ tran 1n 5u uic
 let output_cm = (v(bbp) + v(bbn)) / 2
 meas tran fast_core_a avg v(xdut.xcore.xbias.ra0) from=4.5u to=5u
 meas tran fast_core_b avg v(xdut.xcore.xbias.rb) from=4.5u to=5u
+meas tran fast_core_c avg v(xdut.xcore.xbias.rc) from=4.5u to=5u
 meas tran fast_output_cm avg output_cm from=4.5u to=5u
 
 * SLOW RAMP
@@ -43,6 +46,7 @@ tran 10n 120u uic
 let output_cm = (v(bbp) + v(bbn)) / 2
 meas tran slow_core_a avg v(xdut.xcore.xbias.ra0) from=115u to=120u
 meas tran slow_core_b avg v(xdut.xcore.xbias.rb) from=115u to=120u
+meas tran slow_core_c avg v(xdut.xcore.xbias.rc) from=115u to=120u
 meas tran slow_output_cm avg output_cm from=115u to=120u
 .endc
 .end

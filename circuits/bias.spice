@@ -1,42 +1,73 @@
 .subckt bias D0 D1 D2 D3 VB1 VB2 IBOTA VDD VSS
 
+* CASCODE GATE
+* Behind its cascode M1 sees only 0.25 V of drain voltage at ss_cold, and at L = 0.13 um its current
+* depends on it. Every short diode below gets a cascode at the LNA's 0.78 VDD, so it sees M1's drain.
+XRC1 VDD cas VSS rppd w=0.5u l=40.6u b=0                      $ 21 kohm, same ratio as the LNA divider
+XRC2 cas VSS VSS rppd w=0.5u l=144u b=0                       $ 75 kohm, 12 uA
+XCC cas VSS cap_cmim w=10u l=10u m=1                          $ 150 fF
+
 * CORE A
-XMPA1 na1 na2 VDD VDD sg13_lv_pmos w=16u l=2u ng=4            $ wide for low Vsg at 1.08 V, long for low gds
-XMPA2 na2 na2 VDD VDD sg13_lv_pmos w=16u l=2u ng=4
-XMNA1 na1 na1 VSS VSS sg13_lv_nmos w=2u l=2u                  $ narrow, strong inversion so current goes as 1/R^1.5
-XMNA2 na2 na1 ra0 VSS sg13_lv_nmos w=8u l=2u ng=4             $ K = 4
+* The resistor holds Vgs of a short device minus Vgs of a long one in weak inversion. That difference
+* grows at ss and with temperature about as much as M1 needs to hold its gain, which neither a
+* strong-inversion nor a weak-inversion constant-gm core does.
+XMPA1 na1 na2 VDD VDD sg13_lv_pmos w=32u l=8u ng=4            $ long, the copies sit at other drain voltages
+XMPA2 na2 na2 VDD VDD sg13_lv_pmos w=32u l=8u ng=4
+XMNA1 da1 na1 VSS VSS sg13_lv_nmos w=4u l=0.13u               $ one M1 finger at M1's current density
+XMCA1 na1 cas da1 VSS sg13_lv_nmos w=4u l=0.13u
+XMNA2 na2 na1 ra0 VSS sg13_lv_nmos w=160u l=4u ng=16          $ long and wide, weak inversion
 
 * TRIM RESISTOR
-XRA0 ra0 ra1 VSS rppd w=2u l=75.7u b=0                        $ fixed part, sets code 15
-XRA1 ra1 ra2 VSS rppd w=2u l=10.84u b=0                       $ segment 0
-XRA2 ra2 ra3 VSS rppd w=2u l=21.95u b=0                       $ segment 1
-XRA3 ra3 ra4 VSS rppd w=2u l=44.2u b=0                        $ segment 2
-XRA4 ra4 VSS VSS rppd w=2u l=86.24u b=0                       $ segment 3
-XMSW0 ra1 D0 ra2 VSS sg13_lv_nmos w=10u l=0.13u ng=2          $ on resistance under a tenth of segment 0
-XMSW1 ra2 D1 ra3 VSS sg13_lv_nmos w=10u l=0.13u ng=2
-XMSW2 ra3 D2 ra4 VSS sg13_lv_nmos w=10u l=0.13u ng=2
-XMSW3 ra4 D3 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XRA0 ra0 ra1 VSS rppd w=1u l=42.07u b=0                       $ 10.9 kohm, sets code 15
+XRA1 ra1 ra2 VSS rppd w=1u l=4.84u b=0                        $ 1.26 kohm, segment 0
+XRA2 ra2 ra3 VSS rppd w=1u l=9.68u b=0                        $ 2.52 kohm
+XRA3 ra3 ra4 VSS rppd w=1u l=19.35u b=0                       $ 5.03 kohm
+XRA4 ra4 VSS VSS rppd w=1u l=39.67u b=0                       $ 8.2 units, a little more reach below code 8
+XMSW0 ra1 D0 ra2 VSS sg13_lv_nmos w=20u l=0.13u ng=4          $ on resistance a few percent of segment 0
+XMSW1 ra2 D1 ra3 VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XMSW2 ra3 D2 ra4 VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XMSW3 ra4 D3 VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
 
 * START-UP A
-XMSA1 sta VSS VDD VDD sg13_lv_pmos w=0.15u l=20u              $ weak pull-up, well under the core current at code 0
-XMSA2 sta na1 VSS VSS sg13_lv_nmos w=2u l=2u                  $ same density as MNA1, holds sta near 0 V
+XMSA1 sta VSS VDD VDD sg13_lv_pmos w=0.15u l=20u              $ weak pull-up, well under the core current
+XMSA2 sta na1 VSS VSS sg13_lv_nmos w=2u l=2u                  $ holds sta near 0 V once the core runs
 XMSA3 na2 sta na1 VSS sg13_lv_nmos w=1u l=0.5u                $ kick from PMOS diode into NMOS diode
 
+* CORE C
+* Core A with its code 8 resistance, the divisor of the squarer.
+XMPC1 nc1 nc2 VDD VDD sg13_lv_pmos w=32u l=8u ng=4
+XMPC2 nc2 nc2 VDD VDD sg13_lv_pmos w=32u l=8u ng=4
+XMNC1 dc1 nc1 VSS VSS sg13_lv_nmos w=4u l=0.13u
+XMCC1 nc1 cas dc1 VSS sg13_lv_nmos w=4u l=0.13u
+XMNC2 nc2 nc1 rc VSS sg13_lv_nmos w=160u l=4u ng=16
+XRC rc VSS VSS rppd w=1u l=76.1u b=0                          $ 19.8 kohm, core A at code 8 with one switch
+
+* START-UP C
+XMSC1 stc VSS VDD VDD sg13_lv_pmos w=0.15u l=20u
+XMSC2 stc nc1 VSS VSS sg13_lv_nmos w=2u l=2u
+XMSC3 nc2 stc nc1 VSS sg13_lv_nmos w=1u l=0.5u
+
 * SQUARER
-* The gm of M1 grows only as its current to about 0.65, so a plain mirror makes
-* the top trim steps too coarse. The replica takes roughly core A squared over
-* core B, which makes gm1 go as about 1/R^1.3 over the trim range.
-XMPA4 nq2 na2 VDD VDD sg13_lv_pmos w=8u l=2u ng=2             $ half of core A current
-XMQ1 nq1 nq1 VSS VSS sg13_lv_nmos w=80u l=1u ng=8             $ wide, weak inversion keeps the loop near exponential
-XMQ2 nq2 nq2 nq1 VSS sg13_lv_nmos w=80u l=1u ng=8
-XMQ3 VDD nq2 nq3 VSS sg13_lv_nmos w=80u l=1u ng=8
-XMNB4 nq3 nb1 VSS VSS sg13_lv_nmos w=4u l=1u                  $ half of core B current as divisor
-XMQ4 nq4 nq3 VSS VSS sg13_lv_nmos w=240u l=1u ng=24           $ three loop units, sets M1 near 1.25 mA at code 8
-XMPQ1 nq4 nq4 VDD VDD sg13_lv_pmos w=16u l=1u ng=4
-XMPQ2 VB1 nq4 VDD VDD sg13_lv_pmos w=16u l=1u ng=4            $ 1:1 to the replica
+* A resistor string shorted segment by segment moves core A only as 1/R, with steps far apart in dB.
+* The replica takes core A squared over core C, so the string spans 2.4x for a 6x current range with
+* steps near even in dB, and the code 8 current follows core C over the corners. The PMOS loop keeps
+* each well on its own source to stay free of body effect.
+XMPA4 nsa na2 VDD VDD sg13_lv_pmos w=32u l=8u ng=4            $ core A
+XMPA5 nsb na2 VDD VDD sg13_lv_pmos w=32u l=8u ng=4
+XMNS5 nsb nsb VSS VSS sg13_lv_nmos w=8u l=10u                 $ a fifth of the mirror, cascode gate
+XMNS3 nsa nsb ns1 VSS sg13_lv_nmos w=40u l=10u ng=4
+XMNS1 ns1 nsa VSS VSS sg13_lv_nmos w=40u l=10u ng=4           $ long, low drain voltage
+XMNS4 nq2 nsb ns2 VSS sg13_lv_nmos w=40u l=10u ng=4
+XMNS2 ns2 nsa VSS VSS sg13_lv_nmos w=40u l=10u ng=4           $ core A through the stack
+XMPC4 nq3 nc2 VDD VDD sg13_lv_pmos w=32u l=8u ng=4            $ core C through the follower
+XMQ1 nq1 nq1 VDD VDD sg13_lv_pmos w=320u l=1u ng=32           $ wide, weak inversion keeps the loop exponential
+XMQ2 nq2 nq2 nq1 nq1 sg13_lv_pmos w=320u l=1u ng=32
+XMQ3 VSS nq2 nq3 nq3 sg13_lv_pmos w=320u l=1u ng=32
+XMQ4 VB1 nq3 VDD VDD sg13_lv_pmos w=320u l=1u ng=32           $ one unit, M1 near 1.4 mA at code 8
 
 * VB1 REPLICA
-XMNR1 VB1 VB1 VSS VSS sg13_lv_nmos w=5.88u l=0.13u ng=2       $ M1 at 1.25 mA behind its cascode
+XMNR1 dr VB1 VSS VSS sg13_lv_nmos w=4u l=0.13u                $ one M1 finger, sets the M1 ratio
+XMCR1 VB1 cas dr VSS sg13_lv_nmos w=4u l=0.13u                $ as M1's cascode
 XCB1 VB1 VSS cap_cmim w=30u l=30u m=1                         $ 1.35 pF, shunts RF from M1's gate
 
 * CORE B
@@ -63,8 +94,11 @@ XCw2 ra0 VSS cparasitic c=10f
 XCw3 nb2 VSS cparasitic c=10f
 XCw4 nq2 VSS cparasitic c=10f
 XCw5 nq3 VSS cparasitic c=10f
-XCw6 nq4 VSS cparasitic c=10f
+XCw6 nq1 VSS cparasitic c=10f
 XCw7 VB1 VSS cparasitic c=20f
 XCw8 VB2 VSS cparasitic c=20f
 XCw9 IBOTA VSS cparasitic c=20f
+XCw10 nc2 VSS cparasitic c=10f
+XCw11 cas VSS cparasitic c=10f
+XCw12 nsa VSS cparasitic c=10f
 .ends

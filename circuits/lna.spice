@@ -7,7 +7,7 @@ XRg1 VB1 GATE VSS rppd w=0.5u l=20u b=0                 ; 10 kohm, well above th
 * MAIN DEVICE AND CASCODE
 * The cascode takes M1's Cgd off the drain. Without it, Cgd into the capacitive drain adds an input real
 * part that grows with gm1, and the trim could not move the gain 3.5 dB either way.
-XM1 MID GATE SRC VSS sg13_lv_nmos w=400u l=0.13u ng=100   ; weak to moderate inversion at 1.25 mA, 4 um fingers as in the VB1 replica
+XM1 MID GATE SRC VSS sg13_lv_nmos w=400u l=0.13u ng=100   ; weak to moderate inversion at 1.4 mA, 4 um fingers as in the VB1 replica
 XM3 DRAIN CASC MID VSS sg13_lv_nmos w=400u l=0.13u ng=100  ; as wide as M1, so its source node loses little signal
 XRc1 VDD CASC VSS rppd w=0.5u l=20.3u b=0                 ; 10.6 kohm, cascode gate at 0.78 VDD
 XRc2 CASC VSS VSS rppd w=0.5u l=72u b=0                   ; 37.4 kohm, 25 uA in the divider

@@ -19,17 +19,18 @@ A second review of the plan added cases A to C. The table keeps each failing cas
      - The gain follows x/((Rs+Rg)+(Rs-Rg)x) with x = gm1(code)/gm1(8), not R(8)/R(code). Linear segments
        reach only +2.2/-2.5 dB at tt, and a 30.0 dB reading at ss_hot trims to 31.9 dB.
      - high
-     - Per-code table from the lna bench at tt (``make table``), non-binary segments (1 : 2.02 : 4.08 : 7.96)
-       after a squarer in the bias cell, and an error where no code brings the gain within 0.5 dB.
-     - Rows ``trim_reach_down`` and ``trim_reach_up`` (lna bench, every corner; still missed, see pending),
-       the trim bench, and ``tests/test_trim.py`` (a 29.6 dB reading against a +2.2 dB table must fail).
+     - Per-code table from the lna bench at tt (``make table``), an error where no code brings the gain within
+       0.5 dB, binary segments after a squarer in the bias cell, and a cascode on M1 (change review below),
+       without which the reach was only -3.1/+1.9 dB.
+     - Rows ``trim_reach_down`` and ``trim_reach_up`` (lna bench, every corner), the trim bench, and
+       ``tests/test_trim.py`` (a 29.6 dB reading against a +2.2 dB table must fail).
    * - 2
      - At ss_hot, code 15, 4.5 to 4.9 mA through a 166 to 221 ohm Rd leaves M1's drain at 0.01 to 0.27 V.
      - high
-     - M1 at 1.2 mA at code 8 in weak to moderate inversion (400 um), code 15 at 3.8 mA at ss_hot, Rd of
-       120 ohm.
-     - Row ``trim_reach_up`` at ss_hot, and a run outside CI of M1's Vds minus Vdsat at code 15
-       (``make review``, in the table below).
+     - M1 at 1.4 mA at code 8 in weak to moderate inversion (400 um), 3.5 mA at code 15 at ss_hot, and Rd of
+       120 ohm. With the cascode both M1 and the cascode must keep their margin at code 15.
+     - Row ``trim_reach_up`` at ss_hot, and M1's and the cascode's Vds minus Vdsat at code 15 printed by the
+       lna_feedback bench at every corner (``make review`` for the slow corners).
    * - 3
      - With every output at 0 V the input pair, loads and output stage of the OTA are off: a dead state.
      - high
@@ -71,7 +72,7 @@ A second review of the plan added cases A to C. The table keeps each failing cas
    * - 9
      - Linear segments force a 0.9 dB top step, and a model reading 1 dB off passes into the trimmed gain.
      - medium
-     - Budget of 0.4 dB quantization, 0.2 dB table and 0.4 dB model error; largest step 0.44 dB at tt.
+     - Budget of 0.4 dB quantization, 0.2 dB table and 0.4 dB model error; largest step 0.67 dB at tt.
      - Rows ``conversion_gain`` (four corners) and ``gain_mismatch`` (five samples).
    * - 10
      - CPU time was under-counted; a long p1db search or faults on trim rows would not fit CI.
@@ -103,3 +104,46 @@ A second review of the plan added cases A to C. The table keeps each failing cas
      - medium
      - A double-injection probe at M2's gate, swept from 1 MHz to 100 GHz at codes 0, 8 and 15.
      - Row ``lna_loop_stability`` (least distance of T from -1 at least 0.5, every corner).
+
+Change review: a cascode on M1
+------------------------------
+
+The first cut could not trim 3.5 dB either way (finding 1), so a cascode was added to ``lna``, with its gate at
+0.78 VDD from an rppd divider. Because this changes the LNA's contents, the change was reviewed again by a
+reviewer with no part in it, from the requirements, the plan and the change with its first results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the loop opened at M2's gate (a dummy M2 keeping the drain load), Re(Zin) at tt, code 8 is
+       41.8 ohm against 41.7 ohm closed: the noise feedback does not set the match, where the plan expects
+       a factor of 1.7 to 2. Without the cascode it added only 3.9 ohm. The drain voltage that M2 senses is
+       nearly in quadrature with M1's current, because the drain node is strongly capacitive, so the
+       returned current moves only Im(Zin).
+     - high
+     - None yet. A phase-lead coupling into M2's gate and a larger M2 were tried in a scratch copy and moved
+       only the reactance. Making the sensed voltage resistive without an on-chip inductor is a plan-level
+       question.
+     - Row ``noise_feedback`` (lna_feedback bench, every corner), which fails and stands in
+       ``signoff/pending``.
+   * - R2
+     - Behind the cascode M1's Vds (MID) no longer equals the VB1 replica's, and the two move apart over the
+       corners: M1 carries 0.79 times its mirrored current at ss_cold and 1.24 times at ff_cold.
+     - medium
+     - Every short diode in the bias cell, the VB1 replica among them, has a cascode whose gate is at 0.78 VDD
+       from the cell's own divider, the LNA's ratio. M1 then follows its replica within about 6%, with no new
+       port.
+     - Rows ``function_corners`` and ``conversion_gain``; lna bench ``gain_code_8`` at every corner.
+   * - R3
+     - The plan's gain law no longer holds: at x = 0.56 and 2.15 the law gives -3.55/+3.67 dB, the circuit
+       -4.4/+4.4 dB, because the input's active real part hardly moves with gm1.
+     - medium
+     - The per-code table already comes from transistor runs; the model's G(code) must too.
+     - The trim bench; the model (pending).

@@ -2,7 +2,7 @@
 
 from rxfe.logs import read_figures
 
-QUANTITIES = ("core_a", "core_b", "output_cm")
+QUANTITIES = ("core_a", "core_b", "core_c", "output_cm")
 RAMPS = ("fast", "slow")
 
 

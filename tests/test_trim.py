@@ -78,8 +78,6 @@ def test_read_table(tmp_path):
         trim.read_table(path)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the trim reaches -3.13/+1.93 dB at tt, see rxfe:spec:trim_reach_* "
-                   "in signoff/pending")
 def test_committed_table_reaches_both_ends():
     offsets = trim.read_table("trim/table.csv")
     assert offsets[0] <= -3.5

@@ -29,7 +29,7 @@ at VDD through their own ports (VGP, VGN), and the TIA's virtual grounds take th
 | `mixer` | `circuits/mixer.spice` | two switches of two 16 um units each (A B B A), 1 pF LO coupling, 10 kohm gate bias to VGP and VGN |
 | `ota` | `circuits/ota.spice` | two-stage Miller OTA, 200/1 um NMOS input pair, CMFB from CMP/CMN against VDD/2, common-mode start-up |
 | `tia_fb` | `circuits/tia_fb.spice` | Rf = 3.37 kohm, Cf = 9.45 pF (5 MHz), Cin = 6 pF |
-| `bias` | `circuits/bias.spice` | core A with the 4-bit rppd trim and a squarer into the VB1 replica; core B for VB2 and IBOTA |
+| `bias` | `circuits/bias.spice` | core A with the 4-bit rppd trim, core C as its code-8 copy, a squarer (A squared over C) into the cascoded VB1 replica; core B for VB2 and IBOTA |
 | `rxfe` | `circuits/rxfe.spice` | top level: Lg = 9 nH and Ls = 0.4 nH as lumped Q = 10 models, the five cells, VGP/VGN to VDD |
 
 ## Results

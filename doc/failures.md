@@ -47,6 +47,10 @@ The fix: the source resistor is noiseless (`noisy=0`) in every noise bench, and 
   every CM path passes.
 - **Differential PM of 45 degrees with a 390 ohm nulling resistor.** Fix: 1.5 kohm puts the zero near the
   output pole (56 to 78 degrees over the corners).
+- **CM phase margin of 54.4 degrees at ff, 85 C, 1.08 V.** The crossing run outside the four corners found
+  the CM loop short of 55 degrees, with the CMFB crossing near 8.5 MHz close to the pole of the load gates.
+  Fix: sense bypass capacitors of 1.35 pF (phase lead) and a 20 kohm degeneration, giving 58.0 degrees there
+  and 72 to 79 degrees at the four corners. The case stays as the row ota_cm_pm_hot_low_supply.
 - **Dead state confirmed.** Without the CM start-up pull-downs, a 100 us ramp at ss_cold ended with the
   output CM at 6.8 mV. With them, every corner and both ramps end at the operating point.
 
@@ -67,7 +71,30 @@ The fix: the source resistor is noiseless (`noisy=0`) in every noise bench, and 
 - **Trim overshoot at ss_cold.** The strong-inversion core's current goes as 1/(mu R^2), so M1 carried only
   0.47 mA at ss_cold against 1.18 mA at tt. The compressive gain law then moved the gain twice as far per
   code there: a 31.3 dB reading picked code 14 from the tt table (+1.71 dB) and landed at 34.44 dB. Fix:
-  the bias cell reworked for a gm1 that holds over the corners (see below).
+  the bias cell reworked for a gm1 that holds over the corners (below).
+- **Constant-gm core with short devices.** A K = 4 core of L = 0.13 um devices left the ss_cold gain 1.7 dB
+  low: gm times R fell from 1.17 to 1.08, and the wcs rppd took another 10%. Fix: core A now holds the Vgs
+  of one M1 finger minus the Vgs of a long weak-inversion device across the trimmed rppd, a difference that
+  rises at ss and with temperature about as much as M1 needs to hold its gain.
+- **Replica without a cascode.** The M1 to replica ratio moved from 54 to 80 over the corners, because the
+  replica sat at Vds = Vgs while M1 sits at 0.25 to 0.58 V behind its cascode. Fix: every short diode in
+  the cell gets a cascode whose gate is at 0.78 VDD from the cell's own divider, the LNA's ratio.
+- **A 1/R core alone.** Levels held within 0.5 dB, but a current going as 1/R needed a 6x resistor span
+  with steps 6x apart in dB. Fix: a squarer (core A squared over core C, a copy of core A at its code-8
+  resistance) needs only a 2.75x span with near-even steps.
+- **NMOS squarer.** Its exponent was only 1.35 to 1.55 and its output 2.8x too high, from body effect on
+  the raised sources, DIBL and moderate inversion. Fix: a PMOS translinear loop with each well on its own
+  source.
+- **Plain mirror into the squarer.** It was 5% low to 14% high over the corners, because the stack bottom
+  sits at 0.26 V at ss_cold and 0.68 V at ff_cold. Squared, that moved the gain +1 dB at ff_cold and
+  -0.8 dB at ss. Fix: a cascoded long mirror (error 1% or less).
+- **A weak-inversion core for the LNA without cascode.** Tried in parallel: a PTAT/R core held the offsets
+  within 0.45 dB over the corners only after a supply-dependent share was added to the squarer's divisor,
+  because that LNA needed a replica current going as about T^0.5 VDD^-1.5, and its reach fell to
+  -2.2/+1.8 dB. Set aside once the cascode made the gain law steep.
+- **Offsets at ff_cold, still 0.6 to 0.8 dB off tt's at codes 0 to 2.** The LNA's gain grows less with
+  current there. A wider range is capped by M1's current at code 15 at ss_hot (3.54 mA). The trim still
+  lands within 0.1 dB of 33 dB at every corner, so this was left.
 
 ## Trim reach
 
