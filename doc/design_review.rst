@@ -105,6 +105,10 @@ A second review of the plan added cases A to C. The table keeps each failing cas
      - A double-injection probe at M2's gate, swept from 1 MHz to 100 GHz at codes 0, 8 and 15.
      - Row ``lna_loop_stability`` (least distance of T from -1 at least 0.5, every corner).
 
+Records from the ``signoff run`` of commit 573ae4c (schematic, lna_feedback bench): M1's Vds minus Vdsat at
+code 15 is 0.062 V at ss_cold and 0.089 V at ss_hot (the cascode's 0.271 and 0.185 V); Re(Zin) at tt, code 8
+is 41.99 ohm with M2 active and 41.99 ohm with its gate AC-grounded.
+
 Change review: a cascode on M1
 ------------------------------
 

@@ -34,7 +34,38 @@ at VDD through their own ports (VGP, VGN), and the TIA's virtual grounds take th
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (no layout is drawn yet, and the model is not built)
+in the `signoff run` of commit 573ae4c, made by `make check` on a clean clone on 2026-12-22. The verdict
+of that run was SIGNOFF OPEN, with the rows in `signoff/pending` open.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
+| --- | --- | --- | --- | --- | --- |
+| Conversion gain after trim (dB) | 32 to 34 | 33.06 | 32.88 | 33.02 | 33.09 |
+| Selected code (reading at code 8, dB) | | 8 (33.06) | 6 (34.18) | 7 (33.75) | 10 (32.03) |
+| Gain at code 8, untrimmed (dB) | 29.5 to 36.5; 32 to 34 at tt | 33.06 | 34.18 | 33.75 | 32.03 |
+| Gain after trim, five mismatch samples (dB) | 32 to 34 | 32.90 to 33.31 | | | |
+| LNA noise figure, code 8 (dB, estimate) | at most 4.5 | 3.04 | 2.58 | 3.56 | 2.45 |
+| LNA noise figure at the selected code (dB, estimate) | at most 4.5 | 3.04 | 2.95 | 3.81 | 2.20 |
+| S11 at the selected code, 2.40 to 2.48 GHz (dB) | at most -7 | -17.7 | -14.1 | -18.7 | -15.5 |
+| Trim reach down / up (dB) | at least 3.5 each | 4.56 / 4.44 | 4.72 / 4.33 | 5.00 / 4.16 | 3.75 / 4.09 |
+| OTA differential phase margin (deg) | at least 55 | 81.2 | 82.5 | 87.9 | 73.1 |
+| OTA common-mode phase margin (deg) | at least 55 | 75.4 | 79.3 | 73.3 | 72.4 |
+| Start-up ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
+| Power, code 8 (mW) | at most 6 | 3.93 | | | |
+| Input 1 dB compression (dBm, stretch) | at least -30 | -21.7 | | | |
+| Largest switch VGS / VGD (V) | at most 1.65 | 1.20 / 1.20 | 1.04 / 1.04 | 1.11 / 1.11 | 1.26 / 1.26 |
+| LNA loop, least distance of T from -1 | at least 0.5 | 0.92 | 0.92 | 0.92 | 0.92 |
+| Noise feedback, Re(Zin) closed over open | at least 1.2 | 1.00 | 0.99 | 0.99 | 1.02 |
+| DSB noise figure (dB), model agreement (dB) | 7, 1 | not built | | | |
+
+The LNA noise figures come from `.noise` with one switch held on, so they are estimates for the clocked
+circuit. The OTA's common-mode margin at ff with 85 C and 1.08 V, a crossing outside the four corners, is
+58.0 degrees (row `ota_cm_pm_hot_low_supply`). The same run printed M1's and the cascode's Vds minus Vdsat
+at code 15: 0.062 and 0.271 V at ss_cold, 0.089 and 0.185 V at ss_hot.
+
+The noise-feedback row is the one open row that is measured: M2 senses a drain voltage nearly in
+quadrature with M1's current, so its feedback moves only the reactance of the input. The design review
+(`doc/design_review.rst`) keeps it open; `doc/failures.md` has the failures met on the way.
 
 ## Running it
 
@@ -45,7 +76,7 @@ make          # the receiver at typical, code 8: conversion gain, power and swit
 make check    # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make` creates a Python environment in `.venv` with numpy, pytest and matplotlib from PyPI. Other targets:
+`make` creates a Python environment in `.venv` with numpy and pytest from PyPI. Other targets:
 `make table` regenerates the trim table `trim/table.csv` from the lna bench at tt, and `make review` runs the
 one-off records outside CI (M1's saturation margin at code 15, Re(Zin) with M2 active and grounded).
 
@@ -54,4 +85,9 @@ corners of `signoff/rxfe.limits.toml` and holds each figure to its limit. Only a
 is signed off. Rows and parts not yet met or built are listed in `signoff/pending`, which `make check`
 prints; while any stand there the verdict is at best SIGNOFF OPEN.
 
-CI_TIMES
+## CI time
+
+`.ci/run` on a clean clone of commit 573ae4c took 706 s of wall time on this 8-core machine, of which the
+`signoff run` took about 11 minutes. The slowest bench was `p1db` at tt (664 s, four levels of three 200 ns
+transients each), then the `trim` runs (193 to 336 s for each corner or sample). Bench times were taken
+from the first and last file times of each run folder, because `report.json` gives only the check's total.
