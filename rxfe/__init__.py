@@ -1,1 +1,0 @@
-"""Measurement, trim and model code of the rxfe receiver front end."""

@@ -1,5 +1,3 @@
-"""Figures of a chain run: zero-IF gain from the three phases and the switches' largest stress."""
-
 from rxfe import threephase
 from rxfe.logs import read_figures
 

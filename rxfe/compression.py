@@ -1,5 +1,3 @@
-"""Input 1 dB compression point from gains measured at a few input levels."""
-
 import math
 
 

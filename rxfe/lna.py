@@ -1,5 +1,3 @@
-"""Figures of an lna run: noise figure from the input-referred density, and the trim's reach."""
-
 from rxfe import noise
 from rxfe.logs import read_figures
 from rxfe.trim import CODES, MIDDLE_CODE

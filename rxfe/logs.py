@@ -1,5 +1,3 @@
-"""Figures printed by ngspice or a bench script as 'name = number' lines."""
-
 import math
 import re
 

@@ -1,10 +1,3 @@
-"""Loop gain by double injection (Middlebrook, Tian) and its stability margins.
-
-The bench breaks the loop with a voltage source Vt from the driving node x to the driven node y
-(v(y) - v(x) = Vt) and a current source It into x. Run 1 has Vt = 1, It = 0; run 2 has Vt = 0, It = 1.
-T is defined so that the closed loop goes as 1/(1 + T): negative feedback has T > 0 at low frequency.
-"""
-
 import numpy as np
 
 
@@ -27,6 +20,10 @@ def double_injection(voltage_ratio, current_ratio):
 
 def tian(vx_run1, vy_run1, ivt_run2, injected=1.0):
     """T from v(x) and v(y) of run 1 and the probe's branch current i(Vt) of run 2.
+
+    The bench breaks the loop with a voltage source Vt from the driving node x to the driven node y
+    (v(y) - v(x) = Vt) and a current source It into x. Run 1 has Vt = 1, It = 0; run 2 has Vt = 0, It = 1.
+    T is defined so that the closed loop goes as 1/(1 + T): negative feedback has T > 0 at low frequency.
 
     ngspice's i(Vt) flows from y through the source to x, so the current that enters the
     driven side at y is -i(Vt) and the rest of the injected current enters the driving side.

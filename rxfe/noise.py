@@ -1,5 +1,3 @@
-"""Noise figure from ngspice .noise with the source resistor held at T0."""
-
 import math
 
 BOLTZMANN = 1.380649e-23

@@ -1,5 +1,3 @@
-"""A copy of the LNA with a double-injection probe at M2's gate, made from the netlist under test."""
-
 import re
 
 PROBE = ("Vloop probe_gate {gate} dc 0 ac {{loop_vac}}\n"

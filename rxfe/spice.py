@@ -1,5 +1,3 @@
-"""Running the project's decks from a command bench, at the corner and sample that signoff hands over."""
-
 import os
 import re
 import subprocess

@@ -1,5 +1,3 @@
-"""Start-up figure: each quantity after a supply ramp over its operating-point value, farthest from 1."""
-
 from rxfe.logs import read_figures
 
 QUANTITIES = ("core_a", "core_b", "core_c", "output_cm")

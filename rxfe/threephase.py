@@ -1,5 +1,3 @@
-"""Zero-IF tone amplitude from three runs whose RF phases are 120 degrees apart."""
-
 import cmath
 import math
 

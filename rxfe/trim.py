@@ -1,5 +1,3 @@
-"""Production trim: one reading at the middle code picks the code nearest 33 dB."""
-
 import csv
 import math
 
