@@ -114,7 +114,9 @@ Change review: a cascode on M1
 
 The first cut could not trim 3.5 dB either way (finding 1), so a cascode was added to ``lna``, with its gate at
 0.78 VDD from an rppd divider. Because this changes the LNA's contents, the change was reviewed again by a
-reviewer with no part in it, from the requirements, the plan and the change with its first results.
+reviewer with no part in it, from the requirements, the plan and the change with its first results. The
+figures in R1 to R3 come from schematic runs of a separate testbench with ideal bias sources at the corners
+named, and R1's ratio also from the lna_feedback bench in the run of commit 573ae4c.
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,8 @@
 # Design failures
 
-Each entry is a failure met while building rxfe, with its cause and the fix.
+Each entry is a failure met while building rxfe, with its cause and the fix. The figures come from schematic
+runs of the design as it stood at that step: the project's benches through `signoff sim` at the corner named,
+or a block testbench with ideal sources for the neighbouring blocks. The final figures are in the README.
 
 ## Noise source at 290 K read about 317 K
 
