@@ -1,10 +1,6 @@
-import os
-import re
-from pathlib import Path
-
 from rxfe import spice
 from rxfe.logs import read_figures
-from rxfe.probe import probed_lna, with_probed_lna
+from rxfe.probe import write_probed
 
 CONTROL = """.control
 set noaskquit
@@ -24,13 +20,10 @@ echo "re_zin_ohm = $&resistance"
 .endc
 """
 
-root = Path.cwd()
-folder = Path(os.environ["SIGNOFF_DIR"])
-header = os.environ["SIGNOFF_HEADER"]
-netlist = os.environ["SIGNOFF_NETLIST"]
+root, folder, header, netlist = spice.command_environment()
 
 deck = spice.deck_from_bench(root / "benches" / "lna.sp", root, header, netlist, {"code": 8})
-deck = re.sub(r"(?ms)^\.control$.*^\.endc$\n", CONTROL, deck)
+deck = spice.replace_once(r"(?ms)^\.control$.*^\.endc$\n", CONTROL, deck, "the control block of lna.sp")
 
 # LOOP CLOSED
 closed = read_figures(spice.run(deck, folder, "closed"), ["m1_margin_code15_v", "cascode_margin_code15_v", "re_zin_ohm"])
@@ -39,11 +32,9 @@ print(f"cascode_margin_code15_v = {closed['cascode_margin_code15_v']:.4f}")
 print(f"re_zin_closed_ohm = {closed['re_zin_ohm']:.3f}")
 
 # M2 GATE AC-GROUNDED
-grounded, _ = probed_lna(Path(netlist).read_text(), grounded=True)
-(folder / "lna_probed.spice").write_text(grounded)
-(folder / "rxfe_probed.spice").write_text(with_probed_lna((root / "circuits" / "rxfe.spice").read_text()))
+write_probed(folder, netlist, root / "circuits" / "rxfe.spice", grounded=True)
 included = f".include {folder}/lna_probed.spice\n.include {folder}/rxfe_probed.spice\n"
-deck = re.sub(r"(?m)^\.include \S*/circuits/rxfe\.spice$\n", included, deck)
+deck = spice.replace_once(r"(?m)^\.include \S*/circuits/rxfe\.spice$\n", included, deck, "the include of rxfe.spice")
 opened = read_figures(spice.run(deck, folder, "open"), ["re_zin_ohm"])
 print(f"re_zin_open_ohm = {opened['re_zin_ohm']:.3f}")
 print(f"real_part_ratio = {closed['re_zin_ohm'] / opened['re_zin_ohm']:.4f}")

@@ -1,27 +1,17 @@
-import os
-from pathlib import Path
-
 import numpy as np
 
 from rxfe import loopgain, spice
-from rxfe.probe import probed_lna, with_probed_lna
+from rxfe.probe import write_probed
 
 CODES = (0, 8, 15)
 
-root = Path.cwd()
-folder = Path(os.environ["SIGNOFF_DIR"])
-header = os.environ["SIGNOFF_HEADER"]
-netlist = os.environ["SIGNOFF_NETLIST"]
-
-probed, gate = probed_lna(Path(netlist).read_text())
-top = with_probed_lna((root / "circuits" / "rxfe.spice").read_text())
+root, folder, header, netlist = spice.command_environment()
 
 margins, peaks = [], []
 for code in CODES:
     run_folder = folder / f"code{code}"
     run_folder.mkdir(exist_ok=True)
-    (run_folder / "lna_probed.spice").write_text(probed)
-    (run_folder / "rxfe_probed.spice").write_text(top)
+    gate = write_probed(run_folder, netlist, root / "circuits" / "rxfe.spice")
     deck = spice.deck_from_bench(root / "benches" / "lna_loop.sp", root, header, netlist, {"code": code})
     spice.run(deck.replace("GATE_NET", gate), run_folder, "loop")
 

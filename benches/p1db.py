@@ -1,16 +1,10 @@
-import os
-from pathlib import Path
-
 from rxfe import chain, spice
 from rxfe.compression import input_p1db
 
 # The lowest level gives the small-signal gain; the others bracket the knee that the first cut showed.
 LEVELS_DBM = (-50, -30, -25, -20)
 
-root = Path.cwd()
-folder = Path(os.environ["SIGNOFF_DIR"])
-header = os.environ["SIGNOFF_HEADER"]
-netlist = os.environ["SIGNOFF_NETLIST"]
+root, folder, header, netlist = spice.command_environment()
 
 gains = []
 for level in LEVELS_DBM:

@@ -1,13 +1,7 @@
-import os
-from pathlib import Path
-
 from rxfe import chain, lna, spice, trim
 from rxfe.logs import read_figures
 
-root = Path.cwd()
-folder = Path(os.environ["SIGNOFF_DIR"])
-header = os.environ["SIGNOFF_HEADER"]
-netlist = os.environ["SIGNOFF_NETLIST"]
+root, folder, header, netlist = spice.command_environment()
 
 
 def simulate(bench, code, name):

@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 PROBE = ("Vloop probe_gate {gate} dc 0 ac {{loop_vac}}\n"
          "Iloop 0 {gate} dc 0 ac {{loop_iac}}\n")
@@ -40,3 +41,11 @@ def with_probed_lna(top_text):
     if count != 1:
         raise ValueError(f"the LNA instance stands {count} times in the level above, not once")
     return text
+
+
+def write_probed(folder, netlist, top, grounded=False):
+    """Write lna_probed.spice and rxfe_probed.spice into folder; returns the probed gate's net."""
+    body, gate = probed_lna(Path(netlist).read_text(), grounded=grounded)
+    (Path(folder) / "lna_probed.spice").write_text(body)
+    (Path(folder) / "rxfe_probed.spice").write_text(with_probed_lna(Path(top).read_text()))
+    return gate

@@ -7,6 +7,19 @@ _FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation
                       r"no such command|unable to open|undefined parameter|could not find a valid modelname")
 
 
+def command_environment():
+    """Project root, run folder, corner header and cell netlist that signoff hands a command bench."""
+    return Path.cwd(), Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+
+def replace_once(pattern, replacement, text, what):
+    """re.sub that fails unless the pattern stands exactly once."""
+    text, count = re.subn(pattern, replacement, text)
+    if count != 1:
+        raise ValueError(f"{what} stands {count} times, not once")
+    return text
+
+
 class SimulationError(RuntimeError):
     """ngspice stopped, or its log reports an error."""
 

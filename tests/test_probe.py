@@ -1,6 +1,6 @@
 import pytest
 
-from rxfe.probe import probed_lna, with_probed_lna
+from rxfe.probe import probed_lna, with_probed_lna, write_probed
 
 NETLIST = """* cells
 .subckt other A B
@@ -47,3 +47,11 @@ def test_grounded_gate():
     assert "Cloop probe_gate VDD 1e-6" in body
     assert "XM2_dummy VSS SENSE VDD VDD sg13_lv_pmos w=140u l=0.13u ng=35" in body
     assert "Vloop" not in body
+
+
+def test_write_probed(tmp_path):
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    (tmp_path / "rxfe.spice").write_text("Xlna in src rf vb1 vb2 VDD VSS lna\n")
+    assert write_probed(tmp_path, tmp_path / "cells.spice", tmp_path / "rxfe.spice") == "sense"
+    assert "Vloop probe_gate SENSE" in (tmp_path / "lna_probed.spice").read_text()
+    assert "lna_probed" in (tmp_path / "rxfe_probed.spice").read_text()

@@ -28,3 +28,11 @@ def test_missing_parameter_fails(tmp_path):
     bench.write_text("title\n.param phase=0\n")
     with pytest.raises(ValueError):
         spice.deck_from_bench(bench, tmp_path, "h", "n", {"code": 3})
+
+
+def test_replace_once():
+    assert spice.replace_once(r"b+", "c", "abba", "b") == "aca"
+    with pytest.raises(ValueError):
+        spice.replace_once(r"x", "c", "abba", "x")
+    with pytest.raises(ValueError):
+        spice.replace_once(r"a", "c", "abba", "a")
