@@ -55,7 +55,7 @@ XMSC3 nc2 stc nc1 VSS sg13_lv_nmos w=1u l=0.5u
 XMPA4 nsa na2 VDD VDD sg13_lv_pmos w=32u l=8u ng=4            $ core A
 XMPA5 nsb na2 VDD VDD sg13_lv_pmos w=32u l=8u ng=4
 XMNS5 nsb nsb VSS VSS sg13_lv_nmos w=8u l=10u                 $ a fifth of the mirror, cascode gate
-XMNS3 nsa nsb ns1 VSS sg13_lv_nmos w=40u l=10u ng=4
+XMNS3 nsa nsb ns1 VSS sg13_lv_nmos w=40u l=10u ng=4           $ cascode, equal drains on both mirror sides
 XMNS1 ns1 nsa VSS VSS sg13_lv_nmos w=40u l=10u ng=4           $ long, low drain voltage
 XMNS4 nq2 nsb ns2 VSS sg13_lv_nmos w=40u l=10u ng=4
 XMNS2 ns2 nsa VSS VSS sg13_lv_nmos w=40u l=10u ng=4           $ core A through the stack

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation, and the plan was then fixed.
 A second review of the plan added cases A to C. The table keeps each failing case, its severity, the fix
-(or the reason for none) and the test or run that covers it. Rows and benches are those of
+(or the reason for none) and the test or run that covers it. The failing cases carry the reviews' own
+figures; the figures in the fixes come from the ``signoff run`` of commit 573ae4c, or, where they describe a
+step on the way, from the schematic runs described in ``doc/failures.md``. Rows and benches are those of
 ``signoff/rxfe.toml``; a row still missed is listed in ``signoff/pending``.
 
 .. list-table::

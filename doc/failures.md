@@ -2,7 +2,8 @@
 
 Each entry is a failure met while building rxfe, with its cause and the fix. The figures come from schematic
 runs of the design as it stood at that step: the project's benches through `signoff sim` at the corner named,
-or a block testbench with ideal sources for the neighbouring blocks. The final figures are in the README.
+or a block testbench with ideal sources for the neighbouring blocks. Noise figures are estimates from
+`.noise` with one switch held on. The final figures are in the README.
 
 ## Noise source at 290 K read about 317 K
 
@@ -128,3 +129,13 @@ code 8 to code 15 and detunes the input (Im(Zin) from -47 ohm at code 0 to +18 o
   code 8 matches the design without cascode, the NF is 3.17 dB at tt, and the reach is -4.97/+5.12 dB
   (4.28 to 7.87 dB over the corners). Adopted, with the cascode gate at 0.78 VDD so that M1 and the cascode
   both keep headroom at the top codes. The change went through its own review (doc/design_review.rst).
+
+## Noise feedback (open)
+
+With M2's gate AC-grounded and a dummy M2 keeping the drain load, Re(Zin) at code 8 is the same as with the
+loop closed (41.99 against 41.99 ohm at tt, ratio 0.99 to 1.02 over the corners in the run of commit
+573ae4c), where the plan expects the feedback to multiply the degeneration by 1.7 to 2. Without the cascode
+it added only 3.9 ohm. M2 senses a drain voltage nearly in quadrature with M1's current, because the drain
+node is strongly capacitive, so the returned current moves only Im(Zin). A phase-lead coupling into M2's gate
+(0.3 and 0.6 pF with 200 and 500 ohm) and a doubled M2 were tried in a scratch copy at tt and moved only the
+reactance. No fix yet; the row noise_feedback stays in the pending list.
