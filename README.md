@@ -91,3 +91,5 @@ prints; while any stand there the verdict is at best SIGNOFF OPEN.
 `signoff run` took about 11 minutes. The slowest bench was `p1db` at tt (664 s, four levels of three 200 ns
 transients each), then the `trim` runs (193 to 336 s for each corner or sample). Bench times were taken
 from the first and last file times of each run folder, because `report.json` gives only the check's total.
+A second `make check` on a clean clone of commit 3694c25, after comment and refactoring changes, gave the
+same figures and verdict in 757 s.
