@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all chain check test signoff table review clean
+.PHONY: all chain check test layout signoff table review clean
 
 # RECEIVER AT TYPICAL
 all: chain
@@ -14,13 +14,25 @@ all: chain
 chain: $(VENV)/ready
 	signoff sim signoff/rxfe.toml chain --corner tt
 
+# LAYOUT
+# Each drawn cell is one klayout.db script; it writes the GDS named by the variable output.
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p $(@D)
+	klayout -zz -rd output=$@ -r $<
+
 # TESTS AND SIGN-OFF
-check: test signoff
+check: test layout signoff
 
 test: $(VENV)/ready
 	python3 -m pytest -q tests
 
-signoff: $(VENV)/ready
+signoff: $(VENV)/ready layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 

@@ -29,17 +29,20 @@ option method=gear reltol=1e-4
 save v(bbp) v(bbn) i(VDD) v(xdut.xcore.rf) v(xdut.xcore.ifp) v(xdut.xcore.ifn) v(xdut.xcore.xmix.gp) v(xdut.xcore.xmix.gn)
 let stop = 200e-9
 let start = stop - 20/2.44e9
+let early_stop = stop - 50e-9
+let early_start = early_stop - 20/2.44e9
 
 foreach ph 0 120 240
   alterparam phase = $ph
   reset
-  tran 2p 200n 0 4p
+  tran 2p $&stop 0 4p
   let baseband = v(bbp) - v(bbn)
   let gs_p = v(xdut.xcore.xmix.gp) - v(xdut.xcore.rf)
   let gs_n = v(xdut.xcore.xmix.gn) - v(xdut.xcore.rf)
   let gd_p = v(xdut.xcore.xmix.gp) - v(xdut.xcore.ifp)
   let gd_n = v(xdut.xcore.xmix.gn) - v(xdut.xcore.ifn)
   meas tran bb_$ph avg baseband from=$&start to=$&stop
+  meas tran bb_early_$ph avg baseband from=$&early_start to=$&early_stop
   meas tran supply avg i(VDD) from=100n to=$&stop
   let power = -supply * @VDD[dc] * 1e3
   echo "power_mw_$ph = $&power"

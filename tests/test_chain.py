@@ -6,12 +6,15 @@ from rxfe import chain
 from rxfe.logs import ReadingError
 
 
-def run_log(amplitude=0.0447, phi=25.0, offset=0.012, stress=None):
+def run_log(amplitude=0.0447, phi=25.0, offset=0.012, stress=None, early_amplitude=None):
     lines = ["input_amplitude_v           =  1.000000e-03"]
     lines += [f"power_mw_{theta} = {power:.4f}" for theta, power in zip(chain.PHASES, (3.9, 4.0, 4.2))]
+    early_amplitude = amplitude if early_amplitude is None else early_amplitude
     for theta in chain.PHASES:
         value = offset + amplitude * math.cos(math.radians(theta - phi))
         lines.append(f"bb_{theta}                =  {value:.9e} from=  1.918e-07 to=  2.000e-07")
+        early = 0.8 * offset + early_amplitude * math.cos(math.radians(theta - phi))
+        lines.append(f"bb_early_{theta}          =  {early:.9e} from=  1.418e-07 to=  1.500e-07")
     stress = stress or {}
     for kind in ("vgs", "vgd"):
         for switch in chain.SWITCH_NODES:
@@ -48,3 +51,17 @@ def test_garbled_phase_fails():
 
 def test_power_is_the_mean_of_the_runs():
     assert chain.power_mw(run_log()) == pytest.approx(4.0333, abs=1e-4)
+
+
+def test_settling_known_answer_either_way():
+    rising = run_log(early_amplitude=0.0447 * 0.9772)
+    falling = run_log(early_amplitude=0.0447 / 0.9772)
+    assert chain.settling_db(rising) == pytest.approx(0.2002, abs=2e-3)
+    assert chain.settling_db(falling) == pytest.approx(0.2002, abs=2e-3)
+    assert chain.settling_db(run_log()) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_missing_early_window_fails():
+    text = "\n".join(line for line in run_log().splitlines() if not line.startswith("bb_early_120"))
+    with pytest.raises(ReadingError):
+        chain.settling_db(text)
