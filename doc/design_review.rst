@@ -117,8 +117,8 @@ Change review: a cascode on M1
 The first cut could not trim 3.5 dB either way (finding 1), so a cascode was added to ``lna``, with its gate at
 0.78 VDD from an rppd divider. Because this changes the LNA's contents, the change was reviewed again by a
 reviewer with no part in it, from the requirements, the plan and the change with its first results. The
-figures in R1 to R3 come from schematic runs of a separate testbench with ideal bias sources at the corners
-named, and R1's ratio also from the lna_feedback bench in the run of commit 573ae4c.
+figures in CR1 to CR3 come from schematic runs of a separate testbench with ideal bias sources at the corners
+named, and CR1's ratio also from the lna_feedback bench in the run of commit 573ae4c.
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +129,7 @@ named, and R1's ratio also from the lna_feedback bench in the run of commit 573a
      - Severity
      - Fix
      - Covered by
-   * - R1
+   * - CR1
      - With the loop opened at M2's gate (a dummy M2 keeping the drain load), Re(Zin) at tt, code 8 is
        41.8 ohm against 41.7 ohm closed: the noise feedback does not set the match, where the plan expects
        a factor of 1.7 to 2. Without the cascode it added only 3.9 ohm. The drain voltage that M2 senses is
@@ -141,7 +141,7 @@ named, and R1's ratio also from the lna_feedback bench in the run of commit 573a
        question.
      - Row ``noise_feedback`` (lna_feedback bench, every corner), which fails and stands in
        ``signoff/pending``.
-   * - R2
+   * - CR2
      - Behind the cascode M1's Vds (MID) no longer equals the VB1 replica's, and the two move apart over the
        corners: M1 carries 0.79 times its mirrored current at ss_cold and 1.24 times at ff_cold.
      - medium
@@ -149,7 +149,7 @@ named, and R1's ratio also from the lna_feedback bench in the run of commit 573a
        from the cell's own divider, the LNA's ratio. M1 then follows its replica within about 6%, with no new
        port.
      - Rows ``function_corners`` and ``conversion_gain``; lna bench ``gain_code_8`` at every corner.
-   * - R3
+   * - CR3
      - The plan's gain law no longer holds: at x = 0.56 and 2.15 the law gives -3.55/+3.67 dB, the circuit
        -4.4/+4.4 dB, because the input's active real part hardly moves with gm1.
      - medium
