@@ -139,3 +139,34 @@ it added only 3.9 ohm. M2 senses a drain voltage nearly in quadrature with M1's 
 node is strongly capacitive, so the returned current moves only Im(Zin). A phase-lead coupling into M2's gate
 (0.3 and 0.6 pF with 200 and 500 ohm) and a doubled M2 were tried in a scratch copy at tt and moved only the
 reactance. No fix yet; the row noise_feedback stays in the pending list.
+
+## Drawn cells
+
+Figures from `signoff extract` and `signoff run` of each cell's own configuration (`signoff/ota.toml`,
+`signoff/mixer.toml`), and from `signoff sim` of its bench with and without `--schematic`.
+
+- **Finger width moved the OTA's operating point.** The first floor plan split the tail (256/4, 8 um fingers)
+  into two halves of 16 um fingers and redrew the sinks and CMFB loads with fewer fingers. The extracted
+  output common mode rose to 0.742 V at tt (0.574 V on the schematic) and the DC gain fell to 35.4 dB at
+  ss_cold, because the kit's model gives more current per width for wider fingers (418 uA in the tail against
+  350 uA). Fix: every device keeps the schematic's finger width, so the tail halves are 128/4 with ng = 16.
+  Extracted and schematic DC gain then agree within 0.001 dB at the four corners.
+- **A failed layout script left make going.** `klayout -zz` exits with status 0 on `raise SystemExit`, so the
+  OTA script's own clash check would have let make go on with no GDS. Fix: the check raises RuntimeError.
+- **Open resistor ends in the OTA.** LVS reported VDD short of one rppd end and SENSE, TAILC1 and TAILC2
+  unmatched: the Metal2 jog from a resistor head to its lane missed the head's via whenever the lane lay to
+  its left. Fix: the jog spans from the smaller to the larger x.
+- **DRC in the OTA.** Two Via2 cuts of one net overlapped into a cut that was not 0.19 um square (V2.a), and
+  pin boxes stuck out of their Metal3 (Pin.f_M3). Fix: ties joined beyond the rows' ends, a wider input-pair
+  gap, a clash check for close drops of one net, and tracks that run under each whole pin box.
+- **DRC in the switch pair.** A 1 x 1 and a 2 x 1 via stack on the gate-bias resistor left too little metal
+  on the middle layers (M2.d to M4.d), and the IF buses were 0.20 um apart (M3.b). Fix: a 2 x 2 stack and
+  0.3 um between the buses.
+- **RF to IF wiring capacitance of 18 fF in the switch pair.** With 16 um units and Via1 along every strip,
+  the Metal2 of neighbouring strips ran side by side over each finger (9.3 fF from RF to IFP, 9.0 fF to
+  IFN). Fix: RF strips take Via1 on the top half of the finger and IF strips on the bottom half (3.9 and
+  3.7 fF at 16 um units, 1.3 and 1.25 fF at the present 5 um units).
+- **Wiring resistance of the switches, seen only with "rc".** A scratch configuration with `parasitics = "rc"`
+  read 88.8 ohm at tt against 80.2 ohm on the schematic. Fix: strips widen to 0.8 um outside the active with
+  2 x 2 Via2 at the buses (86.8 ohm at tt, 109.6 ohm at ss_hot, the two switches within 0.27%). The signed-off
+  extraction is capacitance only, so `switch_ron` and `switch_ron_mismatch` read the schematic's resistance.
