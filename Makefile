@@ -17,14 +17,23 @@ chain: $(VENV)/ready
 # LAYOUT
 # Each drawn cell is one klayout.db script; it writes the GDS named by the variable output.
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
+MERGED := $(patsubst layout/%.py,build/merged/%.spice,$(wildcard layout/*.py))
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(MERGED)
 
 build/gds/%.gds: layout/%.py
 	@mkdir -p $(@D)
 	klayout -zz -rd output=$@ -r $<
+
+# Magic writes one device a finger, which makes the receiver's transients about three times slower.
+# The receiver simulates the same netlist with the parallel fingers joined.
+build/extracted/%.spice: build/gds/%.gds circuits/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
+
+build/merged/%.spice: build/extracted/%.spice rxfe/merge.py
+	python3 -m rxfe.merge $< $@
 
 # TESTS AND SIGN-OFF
 check: test layout signoff

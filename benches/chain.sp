@@ -27,7 +27,7 @@ CLN bbn 0 2p
 set noaskquit
 option method=gear reltol=1e-4
 save v(bbp) v(bbn) i(VDD) v(xdut.xcore.rf) v(xdut.xcore.ifp) v(xdut.xcore.ifn) v(xdut.xcore.xmix.gp) v(xdut.xcore.xmix.gn)
-let stop = 200e-9
+let stop = 400e-9
 let start = stop - 20/2.44e9
 let early_stop = stop - 50e-9
 let early_start = early_stop - 20/2.44e9
