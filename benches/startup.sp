@@ -20,23 +20,24 @@ CLN bbn 0 2p
 set noaskquit
 option method=gear reltol=1e-4
 
-* The squarer and the VB1 replica have no start-up of their own, so M1's and M2's currents are watched too.
-* Their device currents need the schematic's device names, and reset drops saved device currents.
-save v(bbp) v(bbn) v(xdut.xcore.xbias.ra0) v(xdut.xcore.xbias.rb) v(xdut.xcore.xbias.rc) @n.xdut.xcore.xlna.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xlna.xm2.nsg13_lv_pmos[ids]
+* The squarer and the VB1 replica have no start-up of their own, so the LNA's currents are watched too:
+* M1's by the drop across Rd, and M1's and M2's together by the current in Ls. Both are read from nets,
+* because the extracted LNA has no device names of the schematic's.
+save v(vdd) v(bbp) v(bbn) v(xdut.xcore.xbias.ra0) v(xdut.xcore.xbias.rb) v(xdut.xcore.xbias.rc) v(xdut.xcore.xlna.drain) l.xdut.xcore.xls.l1#branch
 
 op
 let core_a = v(xdut.xcore.xbias.ra0)
 let core_b = v(xdut.xcore.xbias.rb)
 let core_c = v(xdut.xcore.xbias.rc)
 let output_cm = (v(bbp) + v(bbn)) / 2
-let m1 = @n.xdut.xcore.xlna.xm1.nsg13_lv_nmos[ids]
-let m2 = @n.xdut.xcore.xlna.xm2.nsg13_lv_pmos[ids]
+let m1 = v(vdd) - v(xdut.xcore.xlna.drain)
+let lna_source = l.xdut.xcore.xls.l1#branch
 echo "op_core_a = $&core_a"
 echo "op_core_b = $&core_b"
 echo "op_core_c = $&core_c"
 echo "op_output_cm = $&output_cm"
 echo "op_m1 = $&m1"
-echo "op_m2 = $&m2"
+echo "op_lna_source = $&lna_source"
 
 * FAST RAMP
 tran 1n 5u uic
@@ -45,20 +46,22 @@ meas tran fast_core_a avg v(xdut.xcore.xbias.ra0) from=4.5u to=5u
 meas tran fast_core_b avg v(xdut.xcore.xbias.rb) from=4.5u to=5u
 meas tran fast_core_c avg v(xdut.xcore.xbias.rc) from=4.5u to=5u
 meas tran fast_output_cm avg output_cm from=4.5u to=5u
-meas tran fast_m1 avg @n.xdut.xcore.xlna.xm1.nsg13_lv_nmos[ids] from=4.5u to=5u
-meas tran fast_m2 avg @n.xdut.xcore.xlna.xm2.nsg13_lv_pmos[ids] from=4.5u to=5u
+let rd_drop = v(vdd) - v(xdut.xcore.xlna.drain)
+meas tran fast_m1 avg rd_drop from=4.5u to=5u
+meas tran fast_lna_source avg l.xdut.xcore.xls.l1#branch from=4.5u to=5u
 
 * SLOW RAMP
 alterparam ramp=100u
 reset
-save v(bbp) v(bbn) v(xdut.xcore.xbias.ra0) v(xdut.xcore.xbias.rb) v(xdut.xcore.xbias.rc) @n.xdut.xcore.xlna.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xlna.xm2.nsg13_lv_pmos[ids]
+save v(vdd) v(bbp) v(bbn) v(xdut.xcore.xbias.ra0) v(xdut.xcore.xbias.rb) v(xdut.xcore.xbias.rc) v(xdut.xcore.xlna.drain) l.xdut.xcore.xls.l1#branch
 tran 10n 120u uic
 let output_cm = (v(bbp) + v(bbn)) / 2
 meas tran slow_core_a avg v(xdut.xcore.xbias.ra0) from=115u to=120u
 meas tran slow_core_b avg v(xdut.xcore.xbias.rb) from=115u to=120u
 meas tran slow_core_c avg v(xdut.xcore.xbias.rc) from=115u to=120u
 meas tran slow_output_cm avg output_cm from=115u to=120u
-meas tran slow_m1 avg @n.xdut.xcore.xlna.xm1.nsg13_lv_nmos[ids] from=115u to=120u
-meas tran slow_m2 avg @n.xdut.xcore.xlna.xm2.nsg13_lv_pmos[ids] from=115u to=120u
+let rd_drop = v(vdd) - v(xdut.xcore.xlna.drain)
+meas tran slow_m1 avg rd_drop from=115u to=120u
+meas tran slow_lna_source avg l.xdut.xcore.xls.l1#branch from=115u to=120u
 .endc
 .end

@@ -1,6 +1,6 @@
 from rxfe.logs import read_figures
 
-QUANTITIES = ("core_a", "core_b", "core_c", "m1", "m2", "output_cm")
+QUANTITIES = ("core_a", "core_b", "core_c", "m1", "lna_source", "output_cm")
 RAMPS = ("fast", "slow")
 
 
