@@ -56,11 +56,14 @@ def run(deck_text, folder, name, minutes=30):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+    notes = folder / f"{name}.err"
+
+    # ngspice's notes on stderr are unbuffered and would split a figure's line in a shared log.
+    with open(log, "w") as handle, open(notes, "w") as note_handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=note_handle,
                               timeout=60 * minutes, env=dict(os.environ))
     text = log.read_text(errors="replace")
-    problems = failures(text)
+    problems = failures(text) + failures(notes.read_text(errors="replace"))
     if done.returncode != 0 or problems:
         raise SimulationError(f"{deck}: exit {done.returncode}; " + "; ".join(problems[:5]))
     return text
