@@ -40,5 +40,20 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let gain = db(v(xdut.ifp))
   echo "gain_code_$c = $&gain"
 end
+
+* TOP CODE: SOURCE CURRENT, DRAIN AND MATCH
+* Ls carries M1's and M2's currents. It is read at the top level because the extracted cell has no
+* device names; M1's own current comes from the lna_feedback bench.
+alterparam code = 15
+reset
+op
+let source_current = i(l.xdut.xls.l1) * 1e3
+let drain = v(xdut.xlna.drain)
+echo "source_current_code15_ma = $&source_current"
+echo "drain_code15_v = $&drain"
+ac lin 17 2.40e9 2.48e9
+let zin = v(rfin) / (-i(VRF))
+let s11 = db((zin - 50) / (zin + 50))
+meas ac s11_code15_db max s11
 .endc
 .end

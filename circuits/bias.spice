@@ -3,26 +3,26 @@
 * CASCODE GATE
 * Behind its cascode M1 sees only 0.25 V of drain voltage at ss_cold, and at L = 0.13 um its current
 * depends on it. Every short diode below gets a cascode at the LNA's 0.78 VDD, so it sees M1's drain.
-XRC1 VDD cas VSS rppd w=0.5u l=40.6u b=0                      $ 21 kohm, same ratio as the LNA divider
-XRC2 cas VSS VSS rppd w=0.5u l=144u b=0                       $ 75 kohm, 12 uA
+XRC1 VDD cas VSS rppd w=0.5u l=29.42u b=0                     $ 15 kohm, same ratio as the LNA divider
+XRC2 cas VSS VSS rppd w=0.5u l=155.25u b=0                    $ 81 kohm, 12 uA
 XCC cas VSS cap_cmim w=10u l=10u m=1                          $ 150 fF
 
 * CORE A
 * The resistor holds Vgs of a short device minus Vgs of a long one in weak inversion. That difference
 * grows at ss and with temperature about as much as M1 needs to hold its gain, which neither a
 * strong-inversion nor a weak-inversion constant-gm core does.
-XMPA1 na1 na2 VDD VDD sg13_lv_pmos w=32u l=8u ng=4            $ long, the copies sit at other drain voltages
-XMPA2 na2 na2 VDD VDD sg13_lv_pmos w=32u l=8u ng=4
+XMPA1 na1 na2 VDD VDD sg13_lv_pmos w=32u l=4u ng=4            $ long, the copies sit at other drain voltages; 4 um leaves MNA2 its Vds at code 15
+XMPA2 na2 na2 VDD VDD sg13_lv_pmos w=32u l=4u ng=4
 XMNA1 da1 na1 VSS VSS sg13_lv_nmos w=4u l=0.13u               $ one M1 finger at M1's current density
 XMCA1 na1 cas da1 VSS sg13_lv_nmos w=4u l=0.13u
 XMNA2 na2 na1 ra0 VSS sg13_lv_nmos w=160u l=4u ng=16          $ long and wide, weak inversion
 
 * TRIM RESISTOR
-XRA0 ra0 ra1 VSS rppd w=1u l=42.07u b=0                       $ 10.9 kohm, sets code 15
-XRA1 ra1 ra2 VSS rppd w=1u l=4.84u b=0                        $ 1.26 kohm, segment 0
-XRA2 ra2 ra3 VSS rppd w=1u l=9.68u b=0                        $ 2.52 kohm
-XRA3 ra3 ra4 VSS rppd w=1u l=19.35u b=0                       $ 5.03 kohm
-XRA4 ra4 VSS VSS rppd w=1u l=39.67u b=0                       $ 8.2 units, a little more reach below code 8
+XRA0 ra0 ra1 VSS rppd w=1u l=45.46u b=0                       $ 11.8 kohm, sets code 15
+XRA1 ra1 ra2 VSS rppd w=1u l=4.356u b=0                       $ 1.13 kohm, segment 0
+XRA2 ra2 ra3 VSS rppd w=1u l=8.712u b=0                       $ 2.27 kohm
+XRA3 ra3 ra4 VSS rppd w=1u l=17.415u b=0                      $ 4.53 kohm
+XRA4 ra4 VSS VSS rppd w=1u l=34.85u b=0                       $ 8 units
 XMSW0 ra1 D0 ra2 VSS sg13_lv_nmos w=20u l=0.13u ng=4          $ on resistance a few percent of segment 0
 XMSW1 ra2 D1 ra3 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 XMSW2 ra3 D2 ra4 VSS sg13_lv_nmos w=20u l=0.13u ng=4
@@ -35,8 +35,8 @@ XMSA3 na2 sta na1 VSS sg13_lv_nmos w=1u l=0.5u                $ kick from PMOS d
 
 * CORE C
 * Core A with its code 8 resistance, the divisor of the squarer.
-XMPC1 nc1 nc2 VDD VDD sg13_lv_pmos w=32u l=8u ng=4
-XMPC2 nc2 nc2 VDD VDD sg13_lv_pmos w=32u l=8u ng=4
+XMPC1 nc1 nc2 VDD VDD sg13_lv_pmos w=32u l=4u ng=4
+XMPC2 nc2 nc2 VDD VDD sg13_lv_pmos w=32u l=4u ng=4
 XMNC1 dc1 nc1 VSS VSS sg13_lv_nmos w=4u l=0.13u
 XMCC1 nc1 cas dc1 VSS sg13_lv_nmos w=4u l=0.13u
 XMNC2 nc2 nc1 rc VSS sg13_lv_nmos w=160u l=4u ng=16
@@ -52,14 +52,14 @@ XMSC3 nc2 stc nc1 VSS sg13_lv_nmos w=1u l=0.5u
 * The replica takes core A squared over core C, so the string spans 2.4x for a 6x current range with
 * steps near even in dB, and the code 8 current follows core C over the corners. The PMOS loop keeps
 * each well on its own source to stay free of body effect.
-XMPA4 nsa na2 VDD VDD sg13_lv_pmos w=32u l=8u ng=4            $ core A
-XMPA5 nsb na2 VDD VDD sg13_lv_pmos w=32u l=8u ng=4
+XMPA4 nsa na2 VDD VDD sg13_lv_pmos w=32u l=4u ng=4            $ core A
+XMPA5 nsb na2 VDD VDD sg13_lv_pmos w=32u l=4u ng=4
 XMNS5 nsb nsb VSS VSS sg13_lv_nmos w=8u l=10u                 $ a fifth of the mirror, cascode gate
 XMNS3 nsa nsb ns1 VSS sg13_lv_nmos w=40u l=10u ng=4           $ cascode, equal drains on both mirror sides
 XMNS1 ns1 nsa VSS VSS sg13_lv_nmos w=40u l=10u ng=4           $ long, low drain voltage
 XMNS4 nq2 nsb ns2 VSS sg13_lv_nmos w=40u l=10u ng=4
 XMNS2 ns2 nsa VSS VSS sg13_lv_nmos w=40u l=10u ng=4           $ core A through the stack
-XMPC4 nq3 nc2 VDD VDD sg13_lv_pmos w=32u l=8u ng=4            $ core C through the follower
+XMPC4 nq3 nc2 VDD VDD sg13_lv_pmos w=32u l=4u ng=4            $ core C through the follower
 XMQ1 nq1 nq1 VDD VDD sg13_lv_pmos w=320u l=1u ng=32           $ wide, weak inversion keeps the loop exponential
 XMQ2 nq2 nq2 nq1 nq1 sg13_lv_pmos w=320u l=1u ng=32
 XMQ3 VSS nq2 nq3 nq3 sg13_lv_pmos w=320u l=1u ng=32
@@ -67,7 +67,7 @@ XMQ4 VB1 nq3 VDD VDD sg13_lv_pmos w=320u l=1u ng=32           $ one unit, M1 nea
 
 * VB1 REPLICA
 XMNR1 dr VB1 VSS VSS sg13_lv_nmos w=4u l=0.13u                $ one M1 finger, sets the M1 ratio
-XMCR1 VB1 cas dr VSS sg13_lv_nmos w=4u l=0.13u                $ as M1's cascode
+XMCR1 VB1 cas dr VSS sg13_lv_nmos w=1.6u l=0.13u              $ one cascode finger at M1's current, so the replica's Vds follows M1's
 XCB1 VB1 VSS cap_cmim w=30u l=30u m=1                         $ 1.35 pF, shunts RF from M1's gate
 
 * CORE B
@@ -83,7 +83,7 @@ XMSB2 stb nb1 VSS VSS sg13_lv_nmos w=4u l=1u
 XMSB3 nb2 stb nb1 VSS sg13_lv_nmos w=1u l=0.5u
 
 * VB2 AND IBOTA
-XMNB3 VB2 nb1 VSS VSS sg13_lv_nmos w=11.7u l=1u ng=3          $ sets M2 near 0.7 mA at tt
+XMNB3 VB2 nb1 VSS VSS sg13_lv_nmos w=14.2u l=1u ng=3          $ sets M2 near 1.8 mA at tt
 XMPR2 VB2 VB2 VDD VDD sg13_lv_pmos w=5u l=0.13u               $ one 5 um finger of M2
 XCB2 VB2 VDD cap_cmim w=30u l=30u m=1                         $ 1.35 pF to VDD, the reference of M2's gate
 XMPB3 IBOTA nb2 VDD VDD sg13_lv_pmos w=46u l=2u ng=10         $ 50 uA into the OTA

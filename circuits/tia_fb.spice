@@ -1,10 +1,10 @@
 .subckt tia_fb INP INN OUTP OUTN VSS
 
 * FEEDBACK
-XRF1 OUTP INN VSS rppd w=2u l=25.7u b=0                  ; 3.37 kohm sets 33 dB at the middle code
-XRF2 OUTN INP VSS rppd w=2u l=25.7u b=0
-XCF1 OUTP INN cap_cmim w=79.4u l=79.4u m=1               ; 9.45 pF, 5 MHz corner with Rf
-XCF2 OUTN INP cap_cmim w=79.4u l=79.4u m=1
+XRF1 OUTP INN VSS rppd w=2u l=18.73u b=0                 ; 2.45 kohm sets 33 dB at the middle code
+XRF2 OUTN INP VSS rppd w=2u l=18.73u b=0
+XCF1 OUTP INN cap_cmim w=93.1u l=93.1u m=1               ; 13 pF, 5 MHz corner with Rf
+XCF2 OUTN INP cap_cmim w=93.1u l=93.1u m=1
 
 * RF RETURN
 XCI1 INP VSS cap_cmim w=63u l=63u m=1                    ; 6 pF, 11 ohm at 2.44 GHz

@@ -22,11 +22,94 @@ def lna_noise_figure_db(text, summary):
     return noise.noise_figure_db(density * share**0.5, SOURCE_OHM)
 
 
+TOP_CODE_FIGURES = ("source_current_code15_ma", "drain_code15_v", "s11_code15_db")
+
+
 def figures(text, summary):
     gains = gains_by_code(text)
-    return {
+    result = {
         "nf_db": lna_noise_figure_db(text, summary),
         "reach_down_db": gains[MIDDLE_CODE] - gains[0],
         "reach_up_db": gains[15] - gains[MIDDLE_CODE],
         "largest_step_db": max(abs(gains[c + 1] - gains[c]) for c in range(15)),
     }
+    result.update(read_figures(text, TOP_CODE_FIGURES))
+    return result
+
+
+# NOISE SHARES
+# Each group is matched against the device path in the noise summary; the rest is what none of them takes.
+# The switch group is the whole switch pair cell, its gate-bias resistors included.
+NOISE_GROUPS = {
+    "m1": ".xlna.xm1.",
+    "cascode": ".xlna.xm3.",
+    "m2": ".xlna.xm2.",
+    "rd": ".xlna.xrd.",
+    "switch": ".xmix.",
+    "lg_loss": ".xlg.",
+    "ls_loss": ".xls.",
+}
+
+
+def noise_shares(summary):
+    """Share of the output noise power of each device group, and the rest, summing to 1.
+
+    Fails where a group finds no device, as in an extracted cell whose devices have lost their names.
+    """
+    contributions, total = noise.read_summary(summary)
+    totals = noise.device_totals(contributions)
+    power = sum(value**2 for value in totals.values())
+    if not total > 0 or abs(power / total**2 - 1.0) > 0.01:
+        raise ValueError(f"device noise adds to {power**0.5:.4g}, not the total {total:.4g}")
+    shares = {}
+    for group, path in NOISE_GROUPS.items():
+        members = [value for name, value in totals.items() if path in name]
+        if not members:
+            raise ValueError(f"no device of the {group} group ({path}) in the noise summary")
+        shares[group] = sum(value**2 for value in members) / power
+    shares["rest"] = 1.0 - sum(shares.values())
+    return shares
+
+
+# LS SEARCH
+def secant(function, x0, x1, target, tolerance, iterations=10):
+    """x where function(x) = target, by the secant method from x0 and x1; fails if it does not converge."""
+    y0, y1 = function(x0) - target, function(x1) - target
+    for _ in range(iterations):
+        if abs(y1) <= tolerance:
+            return x1
+        if y1 == y0:
+            raise ValueError(f"secant stalled at x = {x1:.4g}: equal values at two points")
+        x0, x1 = x1, x1 - y1 * (x1 - x0) / (y1 - y0)
+        y0, y1 = y1, function(x1) - target
+    if abs(y1) <= tolerance:
+        return x1
+    raise ValueError(f"secant did not reach {target:.4g} within {tolerance:.2g} in {iterations} steps")
+
+
+# FEEDBACK FACTORS
+def phasor(figures, name):
+    """Complex value of the figures NAME_re and NAME_im."""
+    return complex(figures[f"{name}_re"], figures[f"{name}_im"])
+
+
+def feedback_factors(figures):
+    """The factors of the fed-back term as complex numbers, from the metered run's phasors.
+
+    Currents are into each device's drain terminal, except fb, which takes M2's current into the source
+    node (minus the current into M2's drain).
+    """
+    m1 = phasor(figures, "i_m1")
+    cascode = phasor(figures, "i_cascode")
+    m2 = phasor(figures, "i_m2")
+    source = phasor(figures, "i_in")
+    drain = phasor(figures, "v_drain")
+    if m1 == 0 or cascode == 0 or source == 0:
+        raise ValueError("a metered current is zero")
+    factors = {
+        "zd": -drain / cascode,
+        "cascode_transfer": cascode / m1,
+        "fb": -m2 / m1,
+        "m1_gain": m1 / source,
+    }
+    return factors

@@ -10,6 +10,31 @@ GROUNDED = ("Rloop probe_gate {gate} 1e9 noisy=0\n"
             "Cloop probe_gate VDD 1e-6\n"
             "{dummy}\n")
 
+# Zero-volt meters in series with a device's terminal: (device, terminal index after the name, meter name).
+# Each meter runs from the old net to the device, so its current is the current into that terminal.
+METERS = (("XM1", 0, "Vmeter_m1"), ("XM3", 0, "Vmeter_cascode"), ("XM2", 0, "Vmeter_m2"), ("XM2", 1, "Vmeter_gate"))
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def _lna_body(netlist):
+    found = re.search(r"(?ims)^\.subckt lna (.*?)^\.ends\b[^\n]*", netlist)
+    if not found:
+        raise ValueError("no subcircuit lna in the netlist")
+    return found.group(0)
+
+
+def _device_line(body, device):
+    lines = [line for line in body.split("\n") if re.match(rf"(?i){re.escape(device)}\s", line)]
+    if len(lines) != 1:
+        raise ValueError(f"{device} stands {len(lines)} times in lna, not once")
+    return lines[0]
+
+
+def _finish(body, name, insert):
+    body = re.sub(r"(?i)^\.subckt lna ", f".subckt {name} ", body, count=1)
+    return re.sub(r"(?im)^\.ends\b.*$", lambda _: insert + f".ends {name}", body, count=1)
+
 
 def probed_lna(netlist, device="XM2", grounded=False):
     """Subcircuit lna_probed: lna with the gate of `device` moved to a new node behind the probe.
@@ -17,30 +42,66 @@ def probed_lna(netlist, device="XM2", grounded=False):
     Vloop runs from the gate's old net (the driving side, x) to probe_gate (the driven side, y).
     With grounded=True the gate is instead AC-grounded, which opens the noise-feedback loop.
     """
-    found = re.search(r"(?ims)^\.subckt lna (.*?)^\.ends\b[^\n]*", netlist)
-    if not found:
-        raise ValueError("no subcircuit lna in the netlist")
-    body = found.group(0)
-    lines = [line for line in body.split("\n") if re.match(rf"(?i){re.escape(device)}\s", line)]
-    if len(lines) != 1:
-        raise ValueError(f"{device} stands {len(lines)} times in lna, not once")
-    words = lines[0].split()
+    body = _lna_body(netlist)
+    line = _device_line(body, device)
+    words = line.split()
     gate = words[2]
-    moved = " ".join([words[0], words[1], "probe_gate", *words[3:]])
-    body = body.replace(lines[0], moved, 1)
-    body = re.sub(r"(?i)^\.subckt lna ", ".subckt lna_probed ", body, count=1)
+    body = body.replace(line, " ".join([words[0], words[1], "probe_gate", *words[3:]]), 1)
     dummy = " ".join([words[0] + "_dummy", "VSS", gate, *words[3:]])
     insert = (GROUNDED if grounded else PROBE).format(gate=gate, dummy=dummy)
-    body = re.sub(r"(?im)^\.ends\b.*$", insert + ".ends lna_probed", body, count=1)
-    return body, gate.lower()
+    return _finish(body, "lna_probed", insert), gate.lower()
 
 
-def with_probed_lna(top_text):
-    """The level above with its LNA instance using lna_probed."""
-    text, count = re.subn(r"(?im)^(xlna\s.*\s)lna\s*$", r"\1lna_probed", top_text)
+def metered_lna(netlist, grounded=False):
+    """Subcircuit lna_metered: lna with zero-volt meters at M1's, the cascode's and M2's drains and M2's gate.
+
+    With grounded=True M2's gate is AC-grounded behind its meter and a dummy M2 keeps the load on the
+    sensed net, as in probed_lna.
+    """
+    body = _lna_body(netlist)
+    lines = {device: _device_line(body, device) for device, _, _ in METERS}
+    words = {device: line.split() for device, line in lines.items()}
+    gate = words["XM2"][2]
+    insert = ""
+    for device, terminal, meter in METERS:
+        if grounded and meter == "Vmeter_gate":
+            continue
+        net = words[device][1 + terminal]
+        words[device][1 + terminal] = f"{meter}_node"
+        insert += f"{meter} {net} {meter}_node 0\n"
+    if grounded:
+        dummy = " ".join(["XM2_dummy", "VSS", gate, *words["XM2"][3:]])
+        insert += GROUNDED.format(gate=gate, dummy=dummy).replace("probe_gate", "grounded_gate")
+        words["XM2"][2] = "grounded_gate"
+    for device, line in lines.items():
+        body = body.replace(line, " ".join(words[device]), 1)
+    return _finish(body, "lna_metered", insert)
+
+
+def with_probed_lna(top_text, name="lna_probed"):
+    """The level above with its LNA instance using the named variant."""
+    text, count = re.subn(r"(?im)^(xlna\s.*\s)lna\s*$", lambda match: match.group(1) + name, top_text)
     if count != 1:
         raise ValueError(f"the LNA instance stands {count} times in the level above, not once")
     return text
+
+
+def spice_number(text):
+    """A SPICE value such as 0.3n or 12k as a float."""
+    found = re.fullmatch(r"(?i)([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.strip())
+    if not found:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    scale = 1e6 if (found.group(2) or "").lower() == "meg" else SUFFIXES.get((found.group(2) or "").lower(), 1.0)
+    return float(found.group(1)) * scale
+
+
+def with_ls_parameter(top_text, parameter="ls_search"):
+    """The level above with Ls taken from a global parameter; returns the text and the design's Ls in henry."""
+    found = re.findall(r"(?im)^xls\s.*\sl=(\S+).*$", top_text)
+    if len(found) != 1:
+        raise ValueError(f"the Ls instance stands {len(found)} times in the level above, not once")
+    text = re.sub(r"(?im)^(xls\s.*\sl=)\S+", lambda match: match.group(1) + "{" + parameter + "}", top_text)
+    return text, spice_number(found[0])
 
 
 def write_probed(folder, netlist, top, grounded=False):
@@ -49,3 +110,11 @@ def write_probed(folder, netlist, top, grounded=False):
     (Path(folder) / "lna_probed.spice").write_text(body)
     (Path(folder) / "rxfe_probed.spice").write_text(with_probed_lna(Path(top).read_text()))
     return gate
+
+
+def write_metered(folder, netlist, top, grounded=False):
+    """Write lna_metered.spice and rxfe_metered.spice, with Ls on the parameter ls_search; returns the design's Ls."""
+    (Path(folder) / "lna_metered.spice").write_text(metered_lna(Path(netlist).read_text(), grounded=grounded))
+    text, ls = with_ls_parameter(with_probed_lna(Path(top).read_text(), "lna_metered"))
+    (Path(folder) / "rxfe_metered.spice").write_text(text)
+    return ls

@@ -1,3 +1,6 @@
+import cmath
+import math
+
 import pytest
 
 from rxfe import lna, noise
@@ -21,6 +24,8 @@ def summary(baseband_share=0.0):
 def run_log(gains, density):
     lines = [f"input_noise_density = {density:.6e}"]
     lines += [f"gain_code_{code} = {gain:.6f}" for code, gain in gains.items()]
+    lines += ["source_current_code15_ma = 5.9", "drain_code15_v = 0.61",
+              "s11_code15_db       =  -1.234000e+01 at=  2.480000e+09"]
     return "\n".join(lines) + "\n"
 
 
@@ -69,3 +74,103 @@ def test_summary_that_does_not_add_up_fails():
         lna.figures(run_log(even_gains(), 1e-9), summary().replace("onoise_spectrum = 1.0", "onoise_spectrum = 2.0"))
     with pytest.raises(ValueError):
         lna.figures(run_log(even_gains(), 1e-9), "frequency = 2.44e9\n")
+
+
+def test_top_code_figures():
+    result = lna.figures(run_log(even_gains(), 1e-9), summary())
+    assert result["source_current_code15_ma"] == pytest.approx(5.9)
+    assert result["drain_code15_v"] == pytest.approx(0.61)
+    assert result["s11_code15_db"] == pytest.approx(-12.34)
+    with pytest.raises(ReadingError):
+        lna.figures(run_log(even_gains(), 1e-9).replace("drain_code15_v = 0.61", "drain_code15_v = nan"), summary())
+
+
+def grouped_summary():
+    """Output noise of 1 V/sqrt(Hz): M1 0.4, cascode 0.1, switch 0.2 (two units), Lg 0.15, OTA the rest."""
+    parts = {
+        "n.xdut.xlna.xm1.nsg13_lv_nmos": 0.4,
+        "n.xdut.xlna.xm3.nsg13_lv_nmos": 0.1,
+        "n.xdut.xmix.xma1.nsg13_lv_nmos": 0.1,
+        "n.xdut.xmix.x3.nsg13_lv_nmos": 0.1,
+        "r.xdut.xlg.r1": 0.15,
+        "n.xdut.xota.xm1a.nsg13_lv_nmos": 0.15,
+    }
+    lines = ["onoise_spectrum = 1.0"] + [f"onoise_{name} = {value**0.5}" for name, value in parts.items()]
+    lines.append("onoise_n.xdut.xlna.xm1.nsg13_lv_nmos_idid = 0.5")
+    lines += ["onoise_n.xdut.xlna.xm2.nsg13_lv_pmos = 0", "onoise_n.xdut.xlna.xrd.nr1 = 0", "onoise_r.xdut.xls.r1 = 0"]
+    return "\n".join(lines) + "\n"
+
+
+def test_noise_shares_known_answer():
+    shares = lna.noise_shares(grouped_summary())
+    assert shares["m1"] == pytest.approx(0.4)
+    assert shares["cascode"] == pytest.approx(0.1)
+    assert shares["switch"] == pytest.approx(0.2)
+    assert shares["lg_loss"] == pytest.approx(0.15)
+    assert shares["m2"] == 0.0 and shares["rd"] == 0.0 and shares["ls_loss"] == 0.0
+    assert shares["rest"] == pytest.approx(0.15)
+    assert sum(shares.values()) == pytest.approx(1.0)
+
+
+def test_noise_shares_need_a_whole_summary():
+    with pytest.raises(ValueError):
+        lna.noise_shares(grouped_summary().replace("onoise_spectrum = 1.0", "onoise_spectrum = 0.5"))
+    with pytest.raises(ValueError):
+        lna.noise_shares("onoise_n.xdut.xlna.xm1.nsg13_lv_nmos = 1.0\n")
+
+
+def test_noise_shares_of_an_unnamed_cell_fail():
+    extracted = grouped_summary().replace(".xlna.xm3.", ".xlna.x7.")
+    with pytest.raises(ValueError):
+        lna.noise_shares(extracted)
+
+
+def test_secant_known_answer():
+    calls = []
+
+    def line(x):
+        calls.append(x)
+        return 10.0 + 50.0 * x
+
+    assert lna.secant(line, 0.3, 0.45, 40.0, 1e-6) == pytest.approx(0.6)
+    assert len(calls) <= 4
+    assert lna.secant(lambda x: x * x, 1.0, 1.5, 4.0, 1e-9) == pytest.approx(2.0)
+
+
+def test_secant_that_cannot_reach_fails():
+    with pytest.raises(ValueError):
+        lna.secant(lambda x: 5.0, 0.3, 0.45, 40.0, 1e-3)
+    with pytest.raises(ValueError):
+        lna.secant(lambda x: 1.0 + x * x, 0.1, 0.2, 0.0, 1e-3, iterations=6)
+
+
+def metered(i_in, i_m1, i_cascode, i_m2, v_drain):
+    values = {"i_in": i_in, "i_m1": i_m1, "i_cascode": i_cascode, "i_m2": i_m2, "v_drain": v_drain}
+    figures = {}
+    for name, value in values.items():
+        figures[f"{name}_re"], figures[f"{name}_im"] = value.real, value.imag
+    return figures
+
+
+def test_feedback_factors_known_answer():
+    # M1 2.4 at -99 deg, cascode 0.82 at -18.5 deg, Zd 52.5 - j52.4, fb 0.21 - j0.53
+    i_in = 1e-3 + 0j
+    i_m1 = i_in * 2.4 * cmath.exp(-1j * math.radians(99))
+    i_cascode = i_m1 * 0.82 * cmath.exp(-1j * math.radians(18.5))
+    zd = 52.5 - 52.4j
+    fb = 0.21 - 0.53j
+    factors = lna.feedback_factors(metered(i_in, i_m1, i_cascode, -fb * i_m1, -zd * i_cascode))
+    assert abs(factors["m1_gain"]) == pytest.approx(2.4)
+    assert math.degrees(cmath.phase(factors["m1_gain"])) == pytest.approx(-99)
+    assert math.degrees(cmath.phase(factors["cascode_transfer"])) == pytest.approx(-18.5)
+    assert factors["zd"] == pytest.approx(zd)
+    assert factors["fb"] == pytest.approx(fb)
+
+
+def test_feedback_factors_missing_or_zero_fail():
+    figures = metered(1e-3, 2e-3, 1.5e-3, -1e-3, -0.05)
+    del figures["i_m2_im"]
+    with pytest.raises(KeyError):
+        lna.feedback_factors(figures)
+    with pytest.raises(ValueError):
+        lna.feedback_factors(metered(1e-3, 0j, 1.5e-3, -1e-3, -0.05))

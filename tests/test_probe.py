@@ -1,13 +1,14 @@
 import pytest
 
-from rxfe.probe import probed_lna, with_probed_lna, write_probed
+from rxfe.probe import metered_lna, probed_lna, spice_number, with_ls_parameter, with_probed_lna, write_probed
 
 NETLIST = """* cells
 .subckt other A B
 XM2 A B A A sg13_lv_pmos w=1u l=0.13u
 .ends other
 .subckt lna IN SRC OUT VB1 VB2 VDD VSS
-XM1 DRAIN GATE SRC VSS sg13_lv_nmos w=400u l=0.13u ng=100
+XM1 MID GATE SRC VSS sg13_lv_nmos w=400u l=0.13u ng=100
+XM3 DRAIN CASC MID VSS sg13_lv_nmos w=160u l=0.13u ng=40
 XM2 SRC SENSE VDD VDD sg13_lv_pmos w=140u l=0.13u ng=35
 XCf DRAIN SENSE cap_cmim w=37u l=37u m=1
 .ends lna
@@ -55,3 +56,48 @@ def test_write_probed(tmp_path):
     assert write_probed(tmp_path, tmp_path / "cells.spice", tmp_path / "rxfe.spice") == "sense"
     assert "Vloop probe_gate SENSE" in (tmp_path / "lna_probed.spice").read_text()
     assert "lna_probed" in (tmp_path / "rxfe_probed.spice").read_text()
+
+
+def test_meters_in_series_with_each_drain():
+    body = metered_lna(NETLIST)
+    assert body.startswith(".subckt lna_metered IN SRC OUT VB1 VB2 VDD VSS")
+    assert body.rstrip().endswith(".ends lna_metered")
+    assert "XM1 Vmeter_m1_node GATE SRC VSS" in body and "Vmeter_m1 MID Vmeter_m1_node 0" in body
+    assert "XM3 Vmeter_cascode_node CASC MID VSS" in body and "Vmeter_cascode DRAIN Vmeter_cascode_node 0" in body
+    assert "XM2 Vmeter_m2_node Vmeter_gate_node VDD VDD" in body
+    assert "Vmeter_m2 SRC Vmeter_m2_node 0" in body and "Vmeter_gate SENSE Vmeter_gate_node 0" in body
+    assert "Cloop" not in body
+
+
+def test_meters_with_the_gate_grounded():
+    body = metered_lna(NETLIST, grounded=True)
+    assert "XM2 Vmeter_m2_node grounded_gate VDD VDD" in body
+    assert "Rloop grounded_gate SENSE 1e9 noisy=0" in body
+    assert "Cloop grounded_gate VDD 1e-6" in body
+    assert "XM2_dummy VSS SENSE VDD VDD sg13_lv_pmos w=140u l=0.13u ng=35" in body
+    assert "Vmeter_gate" not in body
+
+
+def test_meters_need_every_device():
+    with pytest.raises(ValueError):
+        metered_lna(NETLIST.replace("XM3 DRAIN", "XM4 DRAIN"))
+
+
+def test_ls_parameter():
+    top = "Xlg RFIN in rxfe_inductor l=8.2n   ; input\nXls src VSS rxfe_inductor l=0.3n   ; degeneration\n"
+    text, ls = with_ls_parameter(top)
+    assert ls == pytest.approx(0.3e-9)
+    assert "Xls src VSS rxfe_inductor l={ls_search}   ; degeneration" in text
+    assert "l=8.2n" in text
+    with pytest.raises(ValueError):
+        with_ls_parameter("Xlg RFIN in rxfe_inductor l=8.2n\n")
+
+
+@pytest.mark.parametrize("text, value", [("0.3n", 0.3e-9), ("12k", 12e3), ("2.5MEG", 2.5e6), ("1e-9", 1e-9), ("7", 7.0)])
+def test_spice_numbers(text, value):
+    assert spice_number(text) == pytest.approx(value)
+
+
+def test_garbled_spice_number_fails():
+    with pytest.raises(ValueError):
+        spice_number("0.3nH x")

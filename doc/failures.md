@@ -140,6 +140,43 @@ node is strongly capacitive, so the returned current moves only Im(Zin). A phase
 (0.3 and 0.6 pF with 200 and 500 ohm) and a doubled M2 were tried in a scratch copy at tt and moved only the
 reactance. No fix yet; the row noise_feedback stays in the pending list.
 
+## Noise feedback that sets the match
+
+The landed LNA's feedback moved only Im(Zin) (see above). The LNA was redesigned to the phase budget: the
+switch branch made resistive and low in impedance (Cc 5.4 pF, switches of 10 um), M2 widened to 280 um at
+about 1.8 mA, and Ls cut to 0.3 nH. The figures are schematic runs of the lna, lna_feedback and lna_loop
+benches (`signoff sim`), or scratch decks with ideal gate-bias sources where so marked.
+
+- **Scratch map (ideal gate bias, tt).** Cc 5.4 pF, 10 um switches, M2 at 1.62 mA and a 200 um cascode gave an
+  Ls ratio of 1.35 (NF 3.47 dB); a 100 um cascode 1.38 at 3.74 dB. Switches of 16 um fell to 1.24, because
+  Re(Zd) falls. A phase-lead R-C at M2's gate gained at most 0.03 and cost 0.2 to 0.9 dB of NF, because its
+  conductance loads the drain. Dropped.
+- **Attempt 1: the scratch sizes in the cells** (cascode 160 um at 0.78 VDD, M2 at 1.48 mA). Ls ratio 1.31 to
+  1.41, but the largest trim step was 0.75 dB and M1's Vds minus Vdsat at code 15 was -0.009 V at ss_cold,
+  because the narrower cascode needs more Vgs. M2 fell to 0.81 mA at ss_cold. Fix: the cascode gate at
+  0.84 VDD in the LNA and in the bias cell, M2 at 1.8 mA, and trim segments scaled by 0.9.
+- **Attempt 2: reach up at a crossing.** With those changes and Lg 8.2 nH the ratio was 1.36 to 1.47, but ss
+  transistors with bcs passives at 85 C and 1.08 V gave a reach up of 3.51 dB. Core A's long NMOS ran out of
+  drain voltage at code 15 (0.049 V against a Vdsat of 0.15 V), so the code-15 current was only 2.21 times
+  code 8's and the top steps flattened to 0.41 dB.
+- **Attempt 3: wider PMOS in cores A and C.** At 64/8 um the crossing's reach up rose to 3.87 dB, but the
+  start-up bench's operating point at ss_cold did not converge and ngspice fell back to the dead state (core A
+  at -0.15 mV). 48/8 and 40/8 um failed the same way. Fix: the same PMOS at 32/4 um, shorter in place of
+  wider, which converge at the four corners and every crossing (reach up 3.85 dB at that crossing).
+- **Result.** Ls ratio 1.41 to 1.50 at code 8 (1.31 to 1.52 at codes 0 and 15), NF 2.59 to 3.98 dB, reach at
+  least 3.68 dB each way, largest step 0.66 dB, loop modulus margin 0.80 or more. Two angle budgets are
+  still missed at tt: Zd at -20.7 degrees (budget 10), because M2's gate (about 0.3 pF at an fT2 of 10 to
+  15 GHz) turns Zd by about 11 degrees, and M1's lag of 12.3 degrees beyond 90 (budget 8), mostly its Cgd
+  feeding through to the drain current. The ratio still meets 1.3 because |fb| is 0.88 to 0.98.
+- **noise_feedback stays missed.** Re(Zin) closed over open is 1.10 to 1.14 against 1.2. About 17 ohm of the
+  40 ohm input resistance is the loss of Lg and Ls, and part of the rest does not scale with the feedback,
+  so the whole-input ratio stays near 1.1 even where the Ls ratio is 1.5. With the three recorded attempts
+  above and the first cut's (a phase-lead coupling and a doubled M2), the row stays open with 1.14 as its
+  best figure.
+- **A half-drawn OTA in the shared tree.** While the OTA was being drawn its schematic briefly had the CMFB
+  loads at two fingers and a split tail, which put the TIA common mode at 0.83 V and the LNA NF at 12.9 dB at
+  ss_cold. The drawn OTA keeps every finger width of the schematic (above), and the lna bench was rerun.
+
 ## Drawn cells
 
 Figures from `signoff extract` and `signoff run` of each cell's own configuration (`signoff/ota.toml`,
