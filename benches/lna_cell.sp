@@ -1,7 +1,8 @@
 rxfe lna cell: input impedance at 2.44 GHz with lumped Lg and Ls and a fixed load at OUT
 
 * INDUCTORS, Q = 10 AT 2.44 GHZ
-* The receiver's values, Lg 8.2 nH and Ls 0.3 nH, as an ideal L with its series loss.
+* Lg 8.2 nH and Ls 0.3 nH as an ideal L with its series loss. Magic's netlist, finger by finger, has about
+* 1.6 fF more gate capacitance a finger than the receiver's joined fingers, so its Lg is smaller here.
 .param lg=8.2n ls=0.3n w0={2*3.14159265*2.44e9}
 LG rfin lg_mid {lg}
 RLG lg_mid in {w0*lg/10}

@@ -1,5 +1,6 @@
 import cmath
 import math
+from pathlib import Path
 
 from rxfe import lna, spice
 from rxfe.logs import read_figures
@@ -24,8 +25,8 @@ set noaskquit
 alterparam code = 15
 reset
 op
-let m1 = v(xdut.xlna.mid) - v(xdut.src) - @n.xdut.xlna.xm1.nsg13_lv_nmos[vdss]
-let m3 = v(xdut.xlna.drain) - v(xdut.xlna.mid) - @n.xdut.xlna.xm3.nsg13_lv_nmos[vdss]
+let m1 = v(xdut.xlna.mid) - v(xdut.src) - @n.xdut.xlna.M1_DEVICE.nsg13_lv_nmos[vdss]
+let m3 = v(xdut.xlna.drain) - v(xdut.xlna.mid) - @n.xdut.xlna.CASCODE_DEVICE.nsg13_lv_nmos[vdss]
 set m1_margin = "$&m1"
 set cascode_margin = "$&m3"
 foreach c CODES
@@ -83,15 +84,16 @@ def print_figure(name, value, digits=4):
 
 root, folder, header, netlist = spice.command_environment()
 
-# The meters need M1, the cascode and M2 as single devices, which the extracted cell splits into unnamed
-# fingers, so the metered LNA is always built from the schematic.
-schematic = root / "circuits" / "lna.spice"
+# The meters find M1, the cascode and M2 by model and nets, each as one device; the extracted LNA has its
+# fingers joined (make layout).
+devices = lna.lna_devices(Path(netlist).read_text())
 
 # LOOP CLOSED
 run_folder = folder / "closed"
 run_folder.mkdir(exist_ok=True)
-ls_design = write_metered(run_folder, schematic, root / "circuits" / "rxfe.spice")
+ls_design = write_metered(run_folder, netlist, root / "circuits" / "rxfe.spice")
 control = CLOSED.replace("CODES", " ".join(map(str, CODES))).replace("FREQUENCY", f"{FREQUENCY:g}")
+control = control.replace("M1_DEVICE", devices["m1"][0]).replace("CASCODE_DEVICE", devices["cascode"][0])
 control = control.replace("PHASORS", phasor_lines())
 echoes = "".join(f'echo "{kind}_code{code} = ${kind.replace("_ohm", "")}_{code}"\n'
                  for code in CODES for kind in ("m1_ma", "m2_ma", "re_zin_ohm", "im_zin_ohm"))
@@ -122,7 +124,7 @@ print_figure("ft2_ghz", gm2 / (2 * math.pi * gate_capacitance) / 1e9)
 # The search finds the Ls that gives the closed loop's Re(Zin) with the feedback opened.
 run_folder = folder / "open"
 run_folder.mkdir(exist_ok=True)
-write_metered(run_folder, schematic, root / "circuits" / "rxfe.spice", grounded=True)
+write_metered(run_folder, netlist, root / "circuits" / "rxfe.spice", grounded=True)
 control = OPEN.replace("FREQUENCY", f"{FREQUENCY:g}")
 opened = {}
 

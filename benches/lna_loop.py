@@ -7,15 +7,13 @@ CODES = (0, 8, 15)
 
 root, folder, header, netlist = spice.command_environment()
 
-# The probe needs M2 as one device, which the extracted cell splits into unnamed fingers, so the probed
-# LNA is always built from the schematic.
-schematic = root / "circuits" / "lna.spice"
+# The probe finds M2 by model and nets, as one device; the extracted LNA has its fingers joined (make layout).
 
 margins, peaks = [], []
 for code in CODES:
     run_folder = folder / f"code{code}"
     run_folder.mkdir(exist_ok=True)
-    gate = write_probed(run_folder, schematic, root / "circuits" / "rxfe.spice")
+    gate = write_probed(run_folder, netlist, root / "circuits" / "rxfe.spice")
     deck = spice.deck_from_bench(root / "benches" / "lna_loop.sp", root, header, netlist, {"code": code})
     spice.run(deck.replace("GATE_NET", gate), run_folder, "loop")
 

@@ -1,5 +1,4 @@
 import os
-import sys
 
 from rxfe import lna
 
@@ -13,11 +12,7 @@ for name, value in lna.figures(text, contributions).items():
     print(f"{name} = {value:.6g}")
 
 # NOISE SHARES
-# No row reads them, so a summary without device names (an extracted LNA) leaves them out with a message.
-try:
-    shares = lna.noise_shares(contributions)
-except ValueError as error:
-    print(f"noise shares left out: {error}", file=sys.stderr)
-else:
-    for group, share in shares.items():
-        print(f"noise_share_{group} = {share:.4g}")
+with open(os.path.join(folder, "cells.spice")) as cells:
+    devices = lna.lna_devices(cells.read())
+for group, share in lna.noise_shares(contributions, devices).items():
+    print(f"noise_share_{group} = {share:.4g}")

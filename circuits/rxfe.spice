@@ -8,7 +8,7 @@ R1 mid B {2*3.14159265*2.44e9*l/10}
 * RECEIVER WITH ITS TEST PORTS
 * OUTP/OUTN are the OTA's own outputs and BBP/BBN the feedback side, so a bench can break either loop.
 .subckt rxfe_core RFIN LOP LON OUTP OUTN BBP BBN CMP CMN VGP VGN D0 D1 D2 D3 VDD VSS
-Xlg RFIN in rxfe_inductor l=8.2n            ; tunes Cgs at 2.44 GHz, 13 ohm of loss with Ls
+Xlg RFIN in rxfe_inductor l=10n             ; tunes the drawn input at 2.44 GHz, 16 ohm of loss with Ls
 Xls src VSS rxfe_inductor l=0.3n             ; degeneration, multiplied by the noise feedback
 Xlna in src rf vb1 vb2 VDD VSS lna
 Xmix rf LOP LON ifp ifn VGP VGN VSS mixer

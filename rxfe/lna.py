@@ -1,3 +1,5 @@
+import re
+
 from rxfe import noise
 from rxfe.logs import read_figures
 from rxfe.trim import CODES, MIDDLE_CODE
@@ -38,34 +40,58 @@ def figures(text, summary):
 
 
 # NOISE SHARES
-# Each group is matched against the device path in the noise summary; the rest is what none of them takes.
+# Each group is matched against the device paths in the noise summary; the rest is what none of them takes.
 # The switch group is the whole switch pair cell, its gate-bias resistors included.
-NOISE_GROUPS = {
-    "m1": ".xlna.xm1.",
-    "cascode": ".xlna.xm3.",
-    "m2": ".xlna.xm2.",
-    "rd": ".xlna.xrd.",
-    "switch": ".xmix.",
-    "lg_loss": ".xlg.",
-    "ls_loss": ".xls.",
-}
+SCHEMATIC_DEVICES = {"m1": ["xm1"], "cascode": ["xm3"], "m2": ["xm2"], "rd": ["xrd"]}
+CELL_GROUPS = {"switch": ".xmix.", "lg_loss": ".xlg.", "ls_loss": ".xls."}
+
+# An extracted LNA names its devices anew, so they are told apart by their model and gate net.
+LNA_TRANSISTORS = {"m1": ("sg13_lv_nmos", "gate"), "cascode": ("sg13_lv_nmos", "casc"), "m2": ("sg13_lv_pmos", "sense")}
 
 
-def noise_shares(summary):
+def lna_device_lines(netlist):
+    """Lines of M1, the cascode, M2 and Rd in the lna subcircuit, found by model and nets."""
+    found = re.search(r"(?ims)^\.subckt lna\s.*?^\.ends", netlist)
+    if not found:
+        raise ValueError("no subcircuit lna in the netlist")
+    lines = {role: [] for role in (*LNA_TRANSISTORS, "rd")}
+    for line in found.group(0).splitlines():
+        words = line.lower().split()
+        if len(words) >= 6 and not words[0].startswith("."):
+            for role, (model, gate) in LNA_TRANSISTORS.items():
+                if words[5] == model and words[2] == gate:
+                    lines[role].append(line)
+        if len(words) >= 5 and words[4] == "rppd" and {words[1], words[2]} == {"vdd", "drain"}:
+            lines["rd"].append(line)
+    empty = [role for role, found_lines in lines.items() if not found_lines]
+    if empty:
+        raise ValueError(f"no device for {', '.join(empty)} in the lna subcircuit")
+    return lines
+
+
+def lna_devices(netlist):
+    """Instance names of M1, the cascode, M2 and Rd in the lna subcircuit."""
+    return {role: [line.split()[0].lower() for line in lines] for role, lines in lna_device_lines(netlist).items()}
+
+
+def noise_shares(summary, devices=SCHEMATIC_DEVICES):
     """Share of the output noise power of each device group, and the rest, summing to 1.
 
-    Fails where a group finds no device, as in an extracted cell whose devices have lost their names.
+    `devices` names the LNA's devices of each group (lna_devices of the simulated netlist). Fails where
+    a group finds no device in the summary.
     """
     contributions, total = noise.read_summary(summary)
     totals = noise.device_totals(contributions)
     power = sum(value**2 for value in totals.values())
     if not total > 0 or abs(power / total**2 - 1.0) > 0.01:
         raise ValueError(f"device noise adds to {power**0.5:.4g}, not the total {total:.4g}")
+    groups = {role: [f".xlna.{name}." for name in names] for role, names in devices.items()}
+    groups.update({group: [path] for group, path in CELL_GROUPS.items()})
     shares = {}
-    for group, path in NOISE_GROUPS.items():
-        members = [value for name, value in totals.items() if path in name]
+    for group, paths in groups.items():
+        members = [value for name, value in totals.items() if any(path in name for path in paths)]
         if not members:
-            raise ValueError(f"no device of the {group} group ({path}) in the noise summary")
+            raise ValueError(f"no device of the {group} group ({', '.join(paths)}) in the noise summary")
         shares[group] = sum(value**2 for value in members) / power
     shares["rest"] = 1.0 - sum(shares.values())
     return shares

@@ -1,6 +1,8 @@
 import re
 from pathlib import Path
 
+from rxfe.lna import lna_device_lines
+
 PROBE = ("Vloop probe_gate {gate} dc 0 ac {{loop_vac}}\n"
          "Iloop 0 {gate} dc 0 ac {{loop_iac}}\n")
 
@@ -10,9 +12,12 @@ GROUNDED = ("Rloop probe_gate {gate} 1e9 noisy=0\n"
             "Cloop probe_gate VDD 1e-6\n"
             "{dummy}\n")
 
-# Zero-volt meters in series with a device's terminal: (device, terminal index after the name, meter name).
+# Zero-volt meters in series with a device's terminal: (device, net at that terminal, meter name).
 # Each meter runs from the old net to the device, so its current is the current into that terminal.
-METERS = (("XM1", 0, "Vmeter_m1"), ("XM3", 0, "Vmeter_cascode"), ("XM2", 0, "Vmeter_m2"), ("XM2", 1, "Vmeter_gate"))
+# Devices are found by model and nets, and terminals by net, so an extracted LNA with its fingers joined
+# serves as well, whichever way round it has drain and source.
+METERS = (("m1", "mid", "Vmeter_m1"), ("cascode", "drain", "Vmeter_cascode"), ("m2", "src", "Vmeter_m2"),
+          ("m2", "sense", "Vmeter_gate"))
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
@@ -24,10 +29,12 @@ def _lna_body(netlist):
     return found.group(0)
 
 
-def _device_line(body, device):
-    lines = [line for line in body.split("\n") if re.match(rf"(?i){re.escape(device)}\s", line)]
+def _device_line(body, role):
+    lines = lna_device_lines(body).get(role)
+    if lines is None:
+        raise ValueError(f"no device role {role!r} in lna")
     if len(lines) != 1:
-        raise ValueError(f"{device} stands {len(lines)} times in lna, not once")
+        raise ValueError(f"{role} stands as {len(lines)} devices in lna, not one")
     return lines[0]
 
 
@@ -36,14 +43,14 @@ def _finish(body, name, insert):
     return re.sub(r"(?im)^\.ends\b.*$", lambda _: insert + f".ends {name}", body, count=1)
 
 
-def probed_lna(netlist, device="XM2", grounded=False):
-    """Subcircuit lna_probed: lna with the gate of `device` moved to a new node behind the probe.
+def probed_lna(netlist, role="m2", grounded=False):
+    """Subcircuit lna_probed: lna with the gate of the device `role` moved to a new node behind the probe.
 
     Vloop runs from the gate's old net (the driving side, x) to probe_gate (the driven side, y).
     With grounded=True the gate is instead AC-grounded, which opens the noise-feedback loop.
     """
     body = _lna_body(netlist)
-    line = _device_line(body, device)
+    line = _device_line(body, role)
     words = line.split()
     gate = words[2]
     body = body.replace(line, " ".join([words[0], words[1], "probe_gate", *words[3:]]), 1)
@@ -61,18 +68,21 @@ def metered_lna(netlist, grounded=False):
     body = _lna_body(netlist)
     lines = {device: _device_line(body, device) for device, _, _ in METERS}
     words = {device: line.split() for device, line in lines.items()}
-    gate = words["XM2"][2]
+    gate = words["m2"][2]
     insert = ""
-    for device, terminal, meter in METERS:
+    for device, net, meter in METERS:
         if grounded and meter == "Vmeter_gate":
             continue
-        net = words[device][1 + terminal]
-        words[device][1 + terminal] = f"{meter}_node"
+        places = [index for index in (1, 3, 2) if words[device][index].lower() == net]
+        if not places:
+            raise ValueError(f"{device} has no terminal on net {net}")
+        net = words[device][places[0]]
+        words[device][places[0]] = f"{meter}_node"
         insert += f"{meter} {net} {meter}_node 0\n"
     if grounded:
-        dummy = " ".join(["XM2_dummy", "VSS", gate, *words["XM2"][3:]])
+        dummy = " ".join([words["m2"][0] + "_dummy", "VSS", gate, *words["m2"][3:]])
         insert += GROUNDED.format(gate=gate, dummy=dummy).replace("probe_gate", "grounded_gate")
-        words["XM2"][2] = "grounded_gate"
+        words["m2"][2] = "grounded_gate"
     for device, line in lines.items():
         body = body.replace(line, " ".join(words[device]), 1)
     return _finish(body, "lna_metered", insert)

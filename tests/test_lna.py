@@ -174,3 +174,44 @@ def test_feedback_factors_missing_or_zero_fail():
         lna.feedback_factors(figures)
     with pytest.raises(ValueError):
         lna.feedback_factors(metered(1e-3, 0j, 1.5e-3, -1e-3, -0.05))
+
+
+SCHEMATIC_LNA = """.subckt lna IN SRC OUT VB1 VB2 VDD VSS
+XM1 MID GATE SRC VSS sg13_lv_nmos w=400u l=0.13u ng=100
+XM3 DRAIN CASC MID VSS sg13_lv_nmos w=160u l=0.13u ng=40
+XRd VDD DRAIN VSS rppd w=16u l=7.1u b=0
+XM2 SRC SENSE VDD VDD sg13_lv_pmos w=280u l=0.13u ng=70
+.ends lna
+"""
+
+EXTRACTED_LNA = """.subckt mixer RF LOP LON IFP IFN VGP VGN VSS
+X0 IFP gp RF VSS sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=10u l=0.13u ng=4 pre_layout=0
+.ends
+.subckt lna IN SRC OUT VB1 VB2 VDD VSS
+X0 SRC sense VDD VDD sg13_lv_pmos ad=1p pd=1u as=1p ps=1u w=280u l=0.13u ng=70 pre_layout=0
+X1 mid gate SRC VSS sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=400u l=0.13u ng=100 pre_layout=0
+X2 drain casc mid VSS sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=160u l=0.13u ng=40 pre_layout=0
+X3 drain VDD net_32_95_14_6 rppd l=7.1u w=16u b=0
+X4 VDD casc VSS rppd l=14.71u w=0.5u b=0
+.ends
+"""
+
+
+def test_lna_devices_by_model_and_nets():
+    assert lna.lna_devices(SCHEMATIC_LNA) == lna.SCHEMATIC_DEVICES
+    assert lna.lna_devices(EXTRACTED_LNA) == {"m1": ["x1"], "cascode": ["x2"], "m2": ["x0"], "rd": ["x3"]}
+
+
+def test_noise_shares_follow_the_extracted_names():
+    renamed = grouped_summary().replace(".xlna.xm1.", ".xlna.x1.").replace(".xlna.xm3.", ".xlna.x2.")
+    renamed = renamed.replace(".xlna.xm2.", ".xlna.x0.").replace(".xlna.xrd.", ".xlna.x3.")
+    shares = lna.noise_shares(renamed, lna.lna_devices(EXTRACTED_LNA))
+    assert shares["m1"] == pytest.approx(0.4)
+    assert shares["cascode"] == pytest.approx(0.1)
+
+
+def test_lna_devices_missing_role_fails():
+    with pytest.raises(ValueError, match="m2"):
+        lna.lna_devices(SCHEMATIC_LNA.replace("XM2 SRC SENSE", "XM2 SRC OTHER"))
+    with pytest.raises(ValueError, match="no subcircuit"):
+        lna.lna_devices(".subckt mixer A\n.ends\n")

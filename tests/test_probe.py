@@ -10,6 +10,7 @@ XM2 A B A A sg13_lv_pmos w=1u l=0.13u
 XM1 MID GATE SRC VSS sg13_lv_nmos w=400u l=0.13u ng=100
 XM3 DRAIN CASC MID VSS sg13_lv_nmos w=160u l=0.13u ng=40
 XM2 SRC SENSE VDD VDD sg13_lv_pmos w=140u l=0.13u ng=35
+XRd VDD DRAIN VSS rppd w=16u l=7.1u b=0
 XCf DRAIN SENSE cap_cmim w=37u l=37u m=1
 .ends lna
 """
@@ -29,7 +30,7 @@ def test_gate_moves_behind_the_probe():
 
 def test_missing_device_or_cell_fails():
     with pytest.raises(ValueError):
-        probed_lna(NETLIST, device="XM7")
+        probed_lna(NETLIST, role="m7")
     with pytest.raises(ValueError):
         probed_lna(NETLIST.replace(".subckt lna ", ".subckt lnb "))
 
@@ -80,7 +81,7 @@ def test_meters_with_the_gate_grounded():
 
 def test_meters_need_every_device():
     with pytest.raises(ValueError):
-        metered_lna(NETLIST.replace("XM3 DRAIN", "XM4 DRAIN"))
+        metered_lna(NETLIST.replace("XM3 DRAIN CASC", "XM3 DRAIN OTHER"))
 
 
 def test_ls_parameter():
@@ -101,3 +102,9 @@ def test_spice_numbers(text, value):
 def test_garbled_spice_number_fails():
     with pytest.raises(ValueError):
         spice_number("0.3nH x")
+
+
+def test_meters_follow_the_nets_of_a_device_drawn_the_other_way_round():
+    flipped = NETLIST.replace("XM1 MID GATE SRC VSS", "X7 SRC gate mid VSS")
+    body = metered_lna(flipped)
+    assert "X7 SRC gate Vmeter_m1_node VSS" in body and "Vmeter_m1 mid Vmeter_m1_node 0" in body
