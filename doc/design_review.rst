@@ -155,3 +155,104 @@ named, and CR1's ratio also from the lna_feedback bench in the run of commit 573
      - medium
      - The per-code table already comes from transistor runs; the model's G(code) must too.
      - The trim bench; the model (pending).
+
+Review of the first cut and of the revised LNA plan
+---------------------------------------------------
+
+The first cut was read as netlists and run at tt, code 8, with meters in series with the LNA's devices, and the
+revised LNA plan was then reviewed by reading and hand calculation. The failing cases carry the review's own
+figures. The fixes name the runs behind their figures: ``signoff sim`` of the benches named on the working
+tree of this change, and the whole ``signoff run`` recorded in the README. Rows are those of
+``signoff/rxfe.toml`` and ``signoff/crossings.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Re(Zin) is 41.99 ohm with the loop closed and with M2's gate AC-grounded. Zd is 52.5 - j52.4 ohm and
+       the fed-back current lands nearly in quadrature with the input current, so it moves only Im(Zin).
+     - high
+     - The LNA follows the phase budget: Cc of 5.4 pF and switches of 10 um make the switch branch resistive
+       and low in impedance, M2 is 280 um at 1.8 mA, the cascode 160 um with its gate at 0.84 VDD, and Ls
+       0.3 nH. On the extracted LNA at tt the Ls ratio is 1.51 and Zd is 45.9 ohm at -19.9 degrees. The
+       whole-input ratio stays near 1.1 because the loss of Lg and Ls does not scale with the feedback.
+     - Rows ``ls_ratio`` (at least 1.3), ``ls_ratio_stretch`` and ``noise_feedback``, which is missed and
+       listed in ``signoff/pending`` with three recorded attempts (lna_feedback bench, every corner).
+   * - R2
+     - The chain reads 0.18 dB low at 200 ns at tt, with a time constant near 50 ns against Rf·Cf of
+       32 ns.
+     - medium
+     - A differential current step into the TIA alone settles with Rf·Cf (30 ns). In the chain the switch
+       branch's share of the LNA current settles through the OTA's finite gain-bandwidth, which makes the
+       virtual ground inductive (about Rf over the gain-bandwidth in radians, 5 uH), and the tail grows to
+       50 ns at tt. Halving the Miller capacitors took it to 40 ns but cost the CM margin (49 to 54 degrees).
+       The 5 MHz corner alone needs about 250 ns for 0.05 dB, so the chain runs 400 ns.
+     - Row ``chain_settling`` (at most 0.05 dB, every corner): 0.006 dB at tt and 0.019 dB at ss_hot.
+   * - R3
+     - The held-switch benches stand in for the commutating circuit at the input.
+     - found sound
+     - The input's fundamental with the LO running gives 42.0 + j4.9 ohm against 42.0 + j4.5 ohm held.
+     - None needed.
+   * - R4
+     - With most of Re(Zin) in the fed-back term, the match scales with gm1 and the gain compresses. At 2 mA
+       for code 8, code 15 needs 7.2 mA and leaves the drain at 0.24 V at 1.08 V.
+     - high
+     - M1 at 1.42 mA at code 8 and 3.68 mA at code 15 (tt); the cascode keeps Re(Zin) steady over the codes.
+       The lna bench prints the source current, the drain voltage and S11 at code 15.
+     - Rows ``trim_reach_down``, ``trim_reach_up`` and ``trim_step`` (lna bench, every corner and every
+       crossing).
+   * - R5
+     - M2's gate loads the node that it senses. A wide M2 near weak inversion has fT2 near 2 GHz, which alone
+       turns Zd by about 44 degrees.
+     - high
+     - M2 at 1.8 mA with gm2 of 23 mS and fT2 near 21 GHz at tt (extracted LNA). Zd still sits at -20
+       degrees against a budget of 10, about 11 of them from M2's gate by the schematic's figures.
+     - Row ``ls_ratio`` at ss_hot and ff_cold; gm2 and fT2 printed by the lna_feedback bench.
+   * - R6
+     - The phase allocations added to 40 degrees against 30, and M2's own lag had none.
+     - medium
+     - Budget of 8, 7, 10 and 5 degrees and the Ls ratio as the target. On the extracted LNA at tt M1 lags
+       10.0 degrees beyond 90 (mostly Cgd feeding through), the cascode 10.6, Zd 19.9 and M2 3.2, so M1, the
+       cascode and Zd are over budget. The ratio is met because |fb| is 0.94.
+     - Each angle printed by the lna_feedback bench at every corner.
+   * - R7
+     - Quantization, table and model errors spent the whole ±1 dB, and settling came on top.
+     - medium
+     - Budget of 0.35 dB quantization (no step above 0.7 dB), 0.15 dB table, 0.35 dB model and 0.05 dB
+       settling.
+     - Rows ``trim_step``, ``chain_settling``, ``conversion_gain`` and ``gain_mismatch``.
+   * - R8
+     - The squarer and its VB1 replica have no start-up of their own, and the start-up bench did not watch
+       them.
+     - medium
+     - The start-up bench watches M1 by the drop across Rd and the LNA's source current (M1 and M2) through
+       Ls, read from nets so that the extracted LNA serves.
+     - Row ``startup`` at both ramps, every corner and every crossing.
+   * - R9
+     - Without the cascode the Ls ratio reaches 1.5 but the trim collapses; with it, 1.27 to 1.38. The
+       whole-input ratio stays near 1.1 even at an Ls ratio of 1.5.
+     - high
+     - The cascode stays. The Ls ratio is held at 1.3 with 1.5 as a stretch, and ``noise_feedback`` stays a
+       listed miss with this analysis.
+     - Rows ``ls_ratio`` and ``ls_ratio_stretch``.
+   * - R10
+     - At ss transistors with bcs passives, 85 C and 1.08 V the reach up is 3.44 dB.
+     - medium
+     - Core A's and core C's PMOS at 32/4 um give the long NMOS of core A its drain voltage back at code 15.
+     - Row ``trim_reach_up`` of ``signoff/crossings.toml`` at ``ss_bcs_hot``.
+   * - R11
+     - Magic writes each finger as a device of its own, and the kit's model then gives about 1.6 fF more gate
+       capacitance a finger than one device of the same fingers (M1: 580 fF against 422 fF at 1.5 mA), so
+       the extracted LNA with Lg 8.2 nH reads 2.8 dB less gain and 0.9 dB more NF at tt than the same
+       netlist with its fingers joined.
+     - medium
+     - The receiver simulates Magic's netlist with each group of parallel fingers joined into one device of
+       that many fingers, as the kit's PCell and its model have them; every wiring capacitor and junction area
+       of Magic's is kept. The LNA's own configuration simulates Magic's netlist as written.
+     - ``tests/test_merge.py``; row ``lna_cell_s11`` of ``signoff/lna.toml``.

@@ -207,3 +207,36 @@ Figures from `signoff extract` and `signoff run` of each cell's own configuratio
   read 88.8 ohm at tt against 80.2 ohm on the schematic. Fix: strips widen to 0.8 um outside the active with
   2 x 2 Via2 at the buses (86.8 ohm at tt, 109.6 ohm at ss_hot, the two switches within 0.27%). The signed-off
   extraction is capacitance only, so `switch_ron` and `switch_ron_mismatch` read the schematic's resistance.
+
+## Receiver on the drawn core
+
+- **The chain read its gain before it settled.** At 200 ns the three-phase gain at tt was 0.18 dB low. Two
+  runs of one phase each (0 and 180 degrees, 400 ns, every node saved) showed the tone's baseband level
+  at 200 ns 3.2% under its final value, with a tail of about 50 ns, while the OTA's first-stage outputs had
+  settled within 50 ns and the Miller nodes had not. A differential current step into the TIA alone settled
+  with Rf·Cf (30 ns). The rest is the switch branch's share of the LNA current, which settles through the
+  OTA's finite gain-bandwidth: the virtual ground looks like about 5 uH (Rf over the gain-bandwidth in
+  radians). Halving the Miller capacitors brought the tail to 40 ns but the CM margin to 49 to 54 degrees,
+  and faster gate-bias networks in the LNA (Rg1 and Rg2 at 1 kohm) only sped the first 100 ns. Because the
+  5 MHz corner alone needs about 250 ns to settle within 0.05 dB over the last 50 ns, the fix is a 400 ns
+  run (0.006 dB at tt and 0.019 dB at ss_hot, `signoff sim` of the chain bench with the extracted core).
+- **Finger-by-finger extraction made the receiver three times slower.** Magic writes one device a finger,
+  so the extracted OTA has 168 devices for the schematic's 40, and one 100 ns phase of the chain took 81 s
+  against 31 s with the parallel fingers joined. A whole CI run would have taken over an hour. Fix: the
+  receiver simulates Magic's netlist with each group of parallel fingers (same gate, bulk, length, width
+  and diffusion nets) joined into one device of that many fingers (`rxfe/merge.py`, built by
+  `make layout`). The chain's baseband level moved 0.2% and the OTA's differential margin 1.3 degrees.
+- **Joined fingers have less gate capacitance than single fingers.** The kit's model gives each device
+  about 1.6 fF of gate capacitance that does not scale with its fingers: 100 devices of one 4 um finger read
+  580 fF at M1's bias, one device of 100 fingers 422 fF (a deck of M1 alone, kit-computed junctions). On
+  the drawn LNA in the receiver at tt with Lg 8.2 nH, Magic's netlist as written read S11 -11.5 dB, NF
+  3.93 dB and a gain into the IF node of -21.0 dB; with joined fingers -8.7 dB, 3.00 dB and -18.3 dB. The
+  receiver keeps the joined form, which is how the kit's PCell and model describe a multi-finger device;
+  the LNA's own configuration keeps Magic's netlist as written.
+- **The drawn input was detuned.** With the extracted LNA in the receiver, Im(Zin) at code 8 was -31 ohm
+  and S11 over the band -8.7 dB at tt with Lg 8.2 nH. Lg of 7.2 and 7.6 nH made it worse (-6.1 and -7.0 dB);
+  8.8, 9.4 and 10 nH gave -11.0, -14.4 and -20.0 dB at tt (-17.9 dB at ss_hot, -22.2 dB at ff_cold) with the
+  NF unchanged within 0.05 dB. Fix: Lg of 10 nH, above the plan's 6.5 to 9.5 nH.
+- **Gain 1.5 dB high on the extracted core.** The chain read 34.46 dB at tt (function_typical, 32 to
+  34 dB). Fix: Rf from 2.45 to 2.07 kohm and Cf from 13 to 15.4 pF (two MIM units a side, each under the
+  kit's 8 pF), so the corner stays near 5 MHz.
