@@ -6,6 +6,14 @@ rxfe startup: bias cores, LNA currents and OTA output common mode after supply r
 * The operating point takes the dc level; the transients start from zero and follow the ramp.
 VDD vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 
+* LIVE-STATE HINTS
+* The reference operating point is the live one. Without hints the solver fell to all nodes near zero at
+* some corners (ss transistors with bcs passives at -40 C, and at ss_cold once a 1 Tohm shunt was tried).
+.nodeset v(xdut.xcore.xbias.na1)=0.46 v(xdut.xcore.xbias.na2)={vdd-0.53}
+.nodeset v(xdut.xcore.xbias.nc1)=0.46 v(xdut.xcore.xbias.nc2)={vdd-0.53}
+.nodeset v(xdut.xcore.xbias.nb1)=0.3 v(xdut.xcore.xbias.nb2)={vdd-0.57}
+.nodeset v(bbp)={vdd/2} v(bbn)={vdd/2} v(xdut.xcore.xota.cmfb)={vdd-0.72}
+
 * The LO starts once the supply has settled, so its drivers sit low here.
 RS rfin 0 50
 RLOP lop 0 50

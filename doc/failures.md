@@ -240,3 +240,9 @@ Figures from `signoff extract` and `signoff run` of each cell's own configuratio
 - **Gain 1.5 dB high on the extracted core.** The chain read 34.46 dB at tt (function_typical, 32 to
   34 dB). Fix: Rf from 2.45 to 2.07 kohm and Cf from 13 to 15.4 pF (two MIM units a side, each under the
   kit's 8 pF), so the corner stays near 5 MHz.
+- **The start-up bench's reference fell dead.** With the extracted core, the operating point that the ramps
+  are held against failed to converge at ss transistors with bcs passives and -40 C (`signoff run
+  signoff/crossings.toml`), and every node came out near zero, although both ramps reached the live state.
+  A 1 Tohm shunt on every node mended that corner but broke ss_cold the same way. Fix: `.nodeset` hints
+  near the live state for the three cores and the OTA, which the solver only starts from; the ramps run
+  with `uic` and do not see them.
