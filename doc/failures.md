@@ -207,6 +207,19 @@ Figures from `signoff extract` and `signoff run` of each cell's own configuratio
   read 88.8 ohm at tt against 80.2 ohm on the schematic. Fix: strips widen to 0.8 um outside the active with
   2 x 2 Via2 at the buses (86.8 ohm at tt, 109.6 ohm at ss_hot, the two switches within 0.27%). The signed-off
   extraction is capacitance only, so `switch_ron` and `switch_ron_mismatch` read the schematic's resistance.
+- **Off-grid vias on the LNA's source bus.** The first drawn LNA failed DRC with 512 Via2 to Via4 and 64
+  TopVia1 shapes off the 5 nm grid: the stacks along the source bus were placed at an even step of the bus
+  length, which is no multiple of 5 nm. Fix: every placement and box is snapped to 5 nm.
+- **Minimum metal area at the LNA's VSS rail.** A 2 x 1 stack from Metal1 to Metal5 at Ccas's bottom plate
+  failed M2.d to M4.d, as on the switch pair. Fix: a 2 x 2 stack.
+- **LNA cell bench errors.** `.param w0={2*pi*2.44e9}` stopped with "Undefined parameter [pi]", and values of
+  a first `op` were no longer vectors after a second one. Fix: the number written out, and the first step's
+  values kept in `set` variables.
+- **The drawn LNA input moved the match in its own bench.** With Lg 8.2 nH and OUT loaded by 80 ohm and 6 pF,
+  Zin at tt went from 39.9 - j3.7 ohm (schematic) to 36.3 + j15.3 ohm (Magic's netlist), S11 from -18.5 to
+  -12.6 dB. About 9.5 ohm of the reactance came from the devices written finger by finger and 5.5 ohm from
+  41 fF of the input MIM's bottom plate to VSS; the other plate order was worse (35.9 + j17.2 ohm). The
+  cell's row keeps its own Lg, and the receiver's Lg is set on the receiver (below).
 
 ## Receiver on the drawn core
 
