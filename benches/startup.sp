@@ -7,8 +7,9 @@ rxfe startup: bias cores, LNA currents and OTA output common mode after supply r
 VDD vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 
 * LIVE-STATE HINTS
-* The reference operating point is the live one. Without hints the solver fell to all nodes near zero at
-* some corners (ss transistors with bcs passives at -40 C, and at ss_cold once a 1 Tohm shunt was tried).
+* The reference operating point is the live one. The solver failed to converge at ss_cold or at ss
+* transistors with bcs passives and -40 C, and fell to all nodes near zero. These hints and a 1 Tohm shunt on
+* every node (under a picoampere) each mended some of those cases, and together all of them.
 .nodeset v(xdut.xcore.xbias.na1)=0.46 v(xdut.xcore.xbias.na2)={vdd-0.53}
 .nodeset v(xdut.xcore.xbias.nc1)=0.46 v(xdut.xcore.xbias.nc2)={vdd-0.53}
 .nodeset v(xdut.xcore.xbias.nb1)=0.3 v(xdut.xcore.xbias.nb2)={vdd-0.57}
@@ -26,7 +27,7 @@ CLN bbn 0 2p
 
 .control
 set noaskquit
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 rshunt=1e12
 
 * The squarer and the VB1 replica have no start-up of their own, so the LNA's currents are watched too:
 * M1's by the drop across Rd, and M1's and M2's together by the current in Ls. Both are read from nets,

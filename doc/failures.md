@@ -256,6 +256,8 @@ Figures from `signoff extract` and `signoff run` of each cell's own configuratio
 - **The start-up bench's reference fell dead.** With the extracted core, the operating point that the ramps
   are held against failed to converge at ss transistors with bcs passives and -40 C (`signoff run
   signoff/crossings.toml`), and every node came out near zero, although both ramps reached the live state.
-  A 1 Tohm shunt on every node mended that corner but broke ss_cold the same way. Fix: `.nodeset` hints
-  near the live state for the three cores and the OTA, which the solver only starts from; the ramps run
-  with `uic` and do not see them.
+  A 1 Tohm shunt on every node mended that corner but broke ss_cold the same way, and `.nodeset` hints near
+  the live state for the three cores and the OTA mended both on the extracted core but not ss_cold on the
+  schematic, where gmin stepping, source stepping and more iterations all failed. Fix: the hints and the
+  shunt together, which converge at the four corners on both netlists and at every crossing; the ramps run
+  with `uic` and do not see the hints, and the shunt carries under a picoampere.
