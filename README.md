@@ -25,47 +25,89 @@ at VDD through their own ports (VGP, VGN), and the TIA's virtual grounds take th
 
 | Cell | File | Contents |
 | --- | --- | --- |
-| `lna` | `circuits/lna.spice` | M1 (400 um, L = 0.13 um) with a 400 um cascode, M2 (PMOS noise feedback), Rd = 120 ohm, DC block, M2 gate coupling, Cc = 0.49 pF |
-| `mixer` | `circuits/mixer.spice` | two switches of two 16 um units each (A B B A), 1 pF LO coupling, 10 kohm gate bias to VGP and VGN |
-| `ota` | `circuits/ota.spice` | two-stage Miller OTA, 200/1 um NMOS input pair, CMFB from CMP/CMN against VDD/2, common-mode start-up |
-| `tia_fb` | `circuits/tia_fb.spice` | Rf = 3.37 kohm, Cf = 9.45 pF (5 MHz), Cin = 6 pF |
+| `lna` | `circuits/lna.spice` | M1 (400 um, L = 0.13 um) with a 160 um cascode at 0.84 VDD, M2 (280 um PMOS noise feedback at 1.8 mA), Rd = 120 ohm, DC block, M2 gate coupling, Cc = 5.4 pF; drawn |
+| `mixer` | `circuits/mixer.spice` | two switches of two 5 um units each (A B B A between dummies), 1 pF LO coupling, 10 kohm gate bias to VGP and VGN; drawn |
+| `ota` | `circuits/ota.spice` | two-stage Miller OTA, 200/1 um NMOS input pair in a common-centroid row, CMFB from CMP/CMN against VDD/2, common-mode start-up; drawn |
+| `tia_fb` | `circuits/tia_fb.spice` | Rf = 2.07 kohm, Cf = 15.4 pF (5 MHz), Cin = 6 pF |
 | `bias` | `circuits/bias.spice` | core A with the 4-bit rppd trim, core C as its code-8 copy, a squarer (A squared over C) into the cascoded VB1 replica; core B for VB2 and IBOTA |
-| `rxfe` | `circuits/rxfe.spice` | top level: Lg = 9 nH and Ls = 0.4 nH as lumped Q = 10 models, the five cells, VGP/VGN to VDD |
+| `rxfe` | `circuits/rxfe.spice` | top level: Lg = 10 nH and Ls = 0.3 nH as lumped Q = 10 models, the five cells, VGP/VGN to VDD |
+
+The drawn core is `lna`, `mixer` and `ota`, each drawn by one klayout.db script in `layout/` on the kit's
+PCells. `make layout` builds the GDS into `build/gds/`, has Magic extract it (`signoff extract`), and joins
+each group of parallel fingers of Magic's netlist into one device of that many fingers (`rxfe/merge.py`,
+into `build/merged/`). The receiver's configurations simulate the joined netlists. Magic writes one device a
+finger, which made the receiver's transients about three times slower, and the kit's model gives each
+device about 1.6 fF of gate capacitance that does not scale with its fingers (finding R11 of
+`doc/design_review.rst`). Each drawn cell also has its own configuration, which checks DRC and LVS and
+simulates Magic's netlist as written.
+
+| Cell | Size (um) | Matching | Own rows (`signoff/CELL.toml`) |
+| --- | --- | --- | --- |
+| `lna` | 169.0 x 100.0 | M1 and M2 in one row over a short source bus on Metal2 and TopMetal1, the cascode over M1's end, Rd and Cc at the cascode drain | S11 and Re(Zin) at 2.44 GHz between lumped Lg and Ls |
+| `mixer` | 59.6 x 38.2 | dummy A B B A dummy, RF in the middle, mirrored gate buses, LO capacitors and gate resistors | on-resistance of each switch and their difference |
+| `ota` | 204.6 x 191.7 | input pair A B B A B A A B between dummies, loads, output devices, Miller branches and CMFB mirrored about one axis | open-loop DC gain and unity-gain frequency with 2 pF loads |
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet, and the model is not built)
-in the `signoff run` of commit 573ae4c, made by `make check` on a clean clone on 2026-12-22. The verdict
-of that run was SIGNOFF OPEN, with the rows in `signoff/pending` open.
+The extracted columns come from the `signoff run` of commit 4703894 made by `make check` on
+2026-12-22 (drawn core extracted as above, `bias` and `tia_fb` schematic). Its verdict was SIGNOFF OPEN,
+with the rows in `signoff/pending` open. The schematic columns come from `signoff sim` of every bench of
+`signoff/rxfe.toml` with `--schematic` at the four corners on commit b9cee11, whose circuits are those of
+4703894. Lg was tuned for the drawn input, so the schematic runs are detuned by the same 10 nH.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
-| --- | --- | --- | --- | --- | --- |
-| Conversion gain after trim (dB) | 32 to 34 | 33.06 | 32.88 | 33.02 | 33.09 |
-| Selected code (reading at code 8, dB) | | 8 (33.06) | 6 (34.18) | 7 (33.75) | 10 (32.03) |
-| Gain at code 8, untrimmed (dB) | 29.5 to 36.5; 32 to 34 at tt | 33.06 | 34.18 | 33.75 | 32.03 |
-| Gain after trim, five mismatch samples (dB) | 32 to 34 | 32.90 to 33.31 | | | |
-| LNA noise figure, code 8 (dB, estimate) | at most 4.5 | 3.04 | 2.58 | 3.56 | 2.45 |
-| LNA noise figure at the selected code (dB, estimate) | at most 4.5 | 3.04 | 2.95 | 3.81 | 2.20 |
-| S11 at the selected code, 2.40 to 2.48 GHz (dB) | at most -7 | -17.7 | -14.1 | -18.7 | -15.5 |
-| Trim reach down / up (dB) | at least 3.5 each | 4.56 / 4.44 | 4.72 / 4.33 | 5.00 / 4.16 | 3.75 / 4.09 |
-| OTA differential phase margin (deg) | at least 55 | 81.2 | 82.5 | 87.9 | 73.1 |
-| OTA common-mode phase margin (deg) | at least 55 | 75.4 | 79.3 | 73.3 | 72.4 |
-| Start-up ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
-| Power, code 8 (mW) | at most 6 | 3.93 | | | |
-| Input 1 dB compression (dBm, stretch) | at least -30 | -21.7 | | | |
-| Largest switch VGS / VGD (V) | at most 1.65 | 1.20 / 1.20 | 1.04 / 1.04 | 1.11 / 1.11 | 1.26 / 1.26 |
-| LNA loop, least distance of T from -1 | at least 0.5 | 0.92 | 0.92 | 0.92 | 0.92 |
-| Noise feedback, Re(Zin) closed over open | at least 1.2 | 1.00 | 0.99 | 0.99 | 1.02 |
-| DSB noise figure (dB), model agreement (dB) | 7, 1 | not built | | | |
+| Row | Limit | Extracted tt | ss_cold | ss_hot | ff_cold | Schematic tt | Schematic worst |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| Conversion gain after trim (dB) | 32 to 34 | 33.02 | 32.85 | 33.09 | 33.23 | 32.90 | 32.82 (ff_cold) |
+| Selected code (reading at code 8, dB) | | 8 (33.02) | 8 (32.85) | 9 (32.48) | 8 (33.23) | 11 (31.13) | 12 (30.70, ss_hot) |
+| Gain at code 8, untrimmed (dB) | 29.5 to 36.5; 32 to 34 at tt | 33.02 | 32.85 | 32.48 | 33.23 | 31.13 | 30.70 (ss_hot) |
+| Gain after trim, five mismatch samples (dB) | 32 to 34 | 32.73 to 33.04 | | | | not run | |
+| LNA noise figure, code 8 (dB, estimate) | at most 4.5 | 3.02 | 2.52 | 3.60 | 2.36 | 3.60 | 4.24 (ss_hot) |
+| LNA noise figure at the selected code (dB, estimate) | at most 4.5 | 3.02 | 2.52 | 3.41 | 2.36 | 3.04 | 3.40 (ss_hot) |
+| S11 at the selected code, 2.40 to 2.48 GHz (dB) | at most -7 | -20.0 | -19.9 | -18.7 | -22.2 | -9.9 | -8.6 (ss_cold) |
+| Trim reach down / up (dB) | at least 3.5 each | 4.13 / 4.36 | 4.47 / 4.08 | 4.50 / 4.26 | 3.69 / 3.96 | 3.87 / 4.32 | 3.53 / 4.04 (ff_cold) |
+| Largest trim step (dB) | at most 0.7 | 0.65 | 0.61 | 0.63 | 0.61 | 0.65 | 0.65 (tt) |
+| OTA differential phase margin (deg) | at least 55 | 82.8 | 84.7 | 88.7 | 75.4 | 82.0 | 74.4 (ff_cold) |
+| OTA common-mode phase margin (deg) | at least 55 | 73.9 | 77.9 | 71.7 | 71.0 | 74.2 | 71.3 (ff_cold) |
+| Start-up ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 (ss_cold) |
+| Chain settling over the last 50 ns (dB) | at most 0.05 | 0.005 | 0.010 | 0.015 | 0.001 | 0.005 | 0.015 (ss_hot) |
+| Power, code 8 (mW) | at most 6 | 5.28 | | | | 5.28 | |
+| Input 1 dB compression (dBm, stretch) | at least -30 | -23.1 | | | | -21.0 | |
+| Largest switch VGS / VGD (V) | at most 1.65 | 1.22 / 1.22 | 1.06 / 1.06 | 1.12 / 1.12 | 1.28 / 1.28 | 1.23 / 1.23 | 1.29 / 1.29 (ff_cold) |
+| LNA loop, least distance of T from -1 | at least 0.5 | 0.85 | 0.84 | 0.84 | 0.84 | 0.81 | 0.80 (ss_cold) |
+| Ls ratio (stretch 1.5) | at least 1.3 | 1.51 | 1.51 | 1.48 | 1.58 | 1.45 | 1.41 (ss_hot) |
+| Noise feedback, Re(Zin) closed over open | at least 1.2 | 1.13 | 1.13 | 1.11 | 1.16 | 1.10 | 1.09 (ss_hot) |
+| DSB noise figure (dB), model agreement (dB) | 7, 1 | not built | | | | | |
 
-The LNA noise figures come from `.noise` with one switch held on, so they are estimates for the clocked
-circuit. The OTA's common-mode margin at ff with 85 C and 1.08 V, a crossing outside the four corners, is
-58.0 degrees (row `ota_cm_pm_hot_low_supply`). The same run printed M1's and the cascode's Vds minus Vdsat
-at code 15: 0.062 and 0.271 V at ss_cold, 0.089 and 0.185 V at ss_hot.
+The noise figures come from `.noise` with one switch held on, so they are estimates for the clocked circuit.
+The OTA's common-mode margin at ff with 85 C and 1.08 V is 56.5 degrees (row `ota_cm_pm_hot_low_supply`).
+The crossings of `signoff/crossings.toml` (ff at 85 C and 1.08 V, ss transistors with bcs passives at
+-40 C and at 85 C, ff transistors with wcs passives, tt with wcs and with bcs passives) run the lna, ota and
+startup benches on the drawn core, and every row there was met in its run on commit b9cee11.
 
-The noise-feedback row is the one open row that is measured: M2 senses a drain voltage nearly in
-quadrature with M1's current, so its feedback moves only the reactance of the input. The design review
-(`doc/design_review.rst`) keeps it open; `doc/failures.md` has the failures met on the way.
+The noise feedback now sets a good part of the match. With M2's gate AC-grounded, the Ls that gives the
+same Re(Zin) is 1.48 to 1.58 times the design's 0.3 nH at code 8 (row `ls_ratio`, at least 1.3). The
+lna_feedback bench prints the factors of the fed-back term at every corner; at tt on the extracted LNA:
+
+| Factor at 2.44 GHz, code 8, tt | Value | Plan's phase budget |
+| --- | --- | --- |
+| Zd, the drain impedance that M2 senses | 45.9 ohm at -19.9 deg | 10 deg |
+| Cascode current transfer | 0.983 at -10.6 deg | 7 deg |
+| fb, M2's current into the source over M1's | 0.939 at -33.7 deg | |
+| M1's current over the input current | 2.88 at -100.0 deg | 8 deg beyond 90 |
+| gm2, fT2 | 22.9 mS, 20.7 GHz | |
+| M1 / M2 current | 1.42 / 1.82 mA | |
+
+M1, the cascode and Zd are over their budgets, and the ratio is met because |fb| is near 0.94. Re(Zin)
+closed over open over the whole input stays at 1.11 to 1.16 (row `noise_feedback`, 1.2), because about
+16 ohm of the 45 ohm input resistance is the loss of Lg and Ls and part of the rest does not scale with the
+feedback. The row stays in `signoff/pending` with its analysis and three recorded attempts
+(`doc/failures.md`). At tt the LNA's output noise at the IF node splits into M1 7.7%, cascode 6.6%, M2 0.3%,
+Rd 8.5%, switch pair 13.7%, loss of Lg 18.5% and of Ls 0.2%, and 44.5% from the rest, mostly the OTA and
+the feedback network, whose noise at RF does not reach baseband and is left out of the LNA figure.
+
+At code 15 M1 carries 3.68 mA at tt and 3.49 mA at ss_hot, and its Vds minus Vdsat is 0.066 V at ss_cold
+and 0.075 V at ss_hot (cascode 0.271 and 0.169 V). The chain runs 400 ns a phase because the 5 MHz
+baseband corner and the OTA's finite gain-bandwidth settle with a tail near 50 ns (finding R2).
 
 ## Running it
 
@@ -73,15 +115,18 @@ On a fresh machine with the kit, ngspice and signoff installed:
 
 ```
 make          # the receiver at typical, code 8: conversion gain, power and switch stress
-make check    # unit tests, then signoff run on every configuration in signoff/
+make layout   # the drawn core: GDS, Magic's netlists and their joined fingers in build/
+make check    # unit tests, the layouts, then signoff run on every configuration in signoff/
 ```
 
 `make` creates a Python environment in `.venv` with numpy and pytest from PyPI. Other targets:
 `make table` regenerates the trim table `trim/table.csv` from the lna bench at tt, and `make review` runs the
 one-off records outside CI (M1's saturation margin at code 15, Re(Zin) with M2 active and grounded).
 
-The project needs `signoff`, the sign-off command installed on the machine. It runs every bench at the
-corners of `signoff/rxfe.limits.toml` and holds each figure to its limit. Only a last line of SIGNOFF PASS
+The project needs `signoff`, the sign-off command installed on the machine, and KLayout and Magic beside
+it. It runs every bench at the corners of `signoff/rxfe.limits.toml` and holds each figure to its limit;
+`signoff/crossings.toml` does the same at the crossings, and `signoff/lna.toml`, `signoff/mixer.toml` and
+`signoff/ota.toml` check each drawn cell alone. Only a last line of SIGNOFF PASS
 is signed off. Rows and parts not yet met or built are listed in `signoff/pending`, which `make check`
 prints; while any stand there the verdict is at best SIGNOFF OPEN.
 
