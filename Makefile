@@ -11,7 +11,7 @@ export PDK_ROOT ?= /opt/pdk
 # RECEIVER AT TYPICAL
 all: chain
 
-chain: $(VENV)/ready
+chain: $(VENV)/ready layout
 	signoff sim signoff/rxfe.toml chain --corner tt
 
 # LAYOUT
@@ -47,13 +47,13 @@ signoff: $(VENV)/ready layout
 
 # TRIM TABLE FROM THE LNA BENCH AT TYPICAL
 # The bench's own rows may be missed here; make_table.py fails if the run left no log.
-table: $(VENV)/ready
+table: $(VENV)/ready layout
 	-signoff sim signoff/rxfe.toml lna --corner tt
 	python3 trim/make_table.py build/signoff/rxfe.sim.lna/spec/lna/tt/run.log > trim/table.csv
 
 # ONE-OFF RECORDS
 # M1's and the cascode's saturation margins at code 15, and Re(Zin) with M2 active and with its gate grounded.
-review: $(VENV)/ready
+review: $(VENV)/ready layout
 	-signoff sim signoff/rxfe.toml lna_feedback --corner ss_hot,ss_cold,tt --schematic
 
 $(VENV)/ready: requirements.txt
