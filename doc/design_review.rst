@@ -193,7 +193,8 @@ tree of this change, and the whole ``signoff run`` recorded in the README. Rows 
        virtual ground inductive (about Rf over the gain-bandwidth in radians, 5 uH), and the tail grows to
        50 ns at tt. Halving the Miller capacitors took it to 40 ns but cost the CM margin (49 to 54 degrees).
        The 5 MHz corner alone needs about 250 ns for 0.05 dB, so the chain runs 400 ns.
-     - Row ``chain_settling`` (at most 0.05 dB, every corner): 0.006 dB at tt and 0.019 dB at ss_hot.
+     - Row ``chain_settling`` (at most 0.05 dB, every corner): 0.005 dB at tt and 0.015 dB at ss_hot in
+       the clean-clone run of commit 6131cb4.
    * - R3
      - The held-switch benches stand in for the commutating circuit at the input.
      - found sound

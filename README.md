@@ -49,11 +49,13 @@ simulates Magic's netlist as written.
 
 ## Results
 
-The extracted columns come from the `signoff run` of commit 4703894 made by `make check` on
-2026-12-22 (drawn core extracted as above, `bias` and `tia_fb` schematic). Its verdict was SIGNOFF OPEN,
-with the rows in `signoff/pending` open. The schematic columns come from `signoff sim` of every bench of
-`signoff/rxfe.toml` with `--schematic` at the four corners on commit b9cee11, whose circuits are those of
-4703894. Lg was tuned for the drawn input, so the schematic runs are detuned by the same 10 nH.
+The extracted columns come from the `signoff run` of commit 6131cb4 made by `.ci/run` on a clean clone
+with an empty HOME on 2026-12-22 (drawn core extracted as above, `bias` and `tia_fb` schematic). Its
+verdict was SIGNOFF OPEN, with the rows in `signoff/pending` open; an earlier `make check` on commit
+4703894 gave the same 81 figures. The schematic columns come from `signoff sim` of every bench of
+`signoff/rxfe.toml` with `--schematic --samples 0` at the four corners, on commit b9cee11 and for the
+start-up bench on 7adf6c6, whose circuits are those of 6131cb4. Lg was tuned for the drawn input, so the
+schematic runs are detuned by the same 10 nH.
 
 | Row | Limit | Extracted tt | ss_cold | ss_hot | ff_cold | Schematic tt | Schematic worst |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -82,7 +84,7 @@ The noise figures come from `.noise` with one switch held on, so they are estima
 The OTA's common-mode margin at ff with 85 C and 1.08 V is 56.5 degrees (row `ota_cm_pm_hot_low_supply`).
 The crossings of `signoff/crossings.toml` (ff at 85 C and 1.08 V, ss transistors with bcs passives at
 -40 C and at 85 C, ff transistors with wcs passives, tt with wcs and with bcs passives) run the lna, ota and
-startup benches on the drawn core, and every row there was met in its run on commit b9cee11.
+startup benches on the drawn core, and every row there was met in the same clean-clone run.
 
 The noise feedback now sets a good part of the match. With M2's gate AC-grounded, the Ls that gives the
 same Re(Zin) is 1.48 to 1.58 times the design's 0.3 nH at code 8 (row `ls_ratio`, at least 1.3). The
@@ -132,9 +134,10 @@ prints; while any stand there the verdict is at best SIGNOFF OPEN.
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 573ae4c took 706 s of wall time on this 8-core machine, of which the
-`signoff run` took about 11 minutes. The slowest bench was `p1db` at tt (664 s, four levels of three 200 ns
-transients each), then the `trim` runs (193 to 336 s for each corner or sample). Bench times were taken
-from the first and last file times of each run folder, because `report.json` gives only the check's total.
-A second `make check` on a clean clone of commit 3694c25, after comment and refactoring changes, gave the
-same figures and verdict in 757 s.
+`.ci/run` on a clean clone of commit 6131cb4 took 1461 s of wall time on this 8-core machine (145 CPU
+minutes), of which the `signoff run` of `signoff/rxfe.toml` took 1363 s; the crossings and the three drawn
+cells took under a minute each. The slowest runs were the `trim` runs, each with one or two 400 ns
+three-phase chain runs (930 s at ss_hot, where the trim picked code 9, and 790 to 805 s for the mismatch
+samples that picked another code), then `p1db` at tt (577 s, its four levels side by side) and the `chain`
+runs (389 to 524 s). Bench times were taken from the first and last file times of each run folder, because
+`report.json` gives only the check's total. From its CPU time, a 2-core machine would need about 75 minutes; that was not run.
