@@ -1,19 +1,10 @@
-import re
 import sys
 from pathlib import Path
 
+from rxfe.spice import spice_number as value
+
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)")
 HEADER = "* {name}: parallel fingers of the extracted netlist joined by rxfe/merge.py; generated, do not edit\n"
-
-
-def value(text):
-    """A SPICE number with an optional scale letter (f p n u m)."""
-    match = _NUMBER.fullmatch(text)
-    if not match:
-        raise ValueError(f"not a number: {text!r}")
-    return float(match.group(1)) * SCALE[match.group(2)]
 
 
 def finger(words):

@@ -2,6 +2,7 @@ import re
 from pathlib import Path
 
 from rxfe.lna import lna_device_lines
+from rxfe.spice import spice_number
 
 PROBE = ("Vloop probe_gate {gate} dc 0 ac {{loop_vac}}\n"
          "Iloop 0 {gate} dc 0 ac {{loop_iac}}\n")
@@ -18,9 +19,6 @@ GROUNDED = ("Rloop probe_gate {gate} 1e9 noisy=0\n"
 # serves as well, whichever way round it has drain and source.
 METERS = (("m1", "mid", "Vmeter_m1"), ("cascode", "drain", "Vmeter_cascode"), ("m2", "src", "Vmeter_m2"),
           ("m2", "sense", "Vmeter_gate"))
-
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-
 
 def _lna_body(netlist):
     found = re.search(r"(?ims)^\.subckt lna (.*?)^\.ends\b[^\n]*", netlist)
@@ -94,15 +92,6 @@ def with_probed_lna(top_text, name="lna_probed"):
     if count != 1:
         raise ValueError(f"the LNA instance stands {count} times in the level above, not once")
     return text
-
-
-def spice_number(text):
-    """A SPICE value such as 0.3n or 12k as a float."""
-    found = re.fullmatch(r"(?i)([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.strip())
-    if not found:
-        raise ValueError(f"not a SPICE number: {text!r}")
-    scale = 1e6 if (found.group(2) or "").lower() == "meg" else SUFFIXES.get((found.group(2) or "").lower(), 1.0)
-    return float(found.group(1)) * scale
 
 
 def with_ls_parameter(top_text, parameter="ls_search"):

@@ -3,6 +3,8 @@ import re
 import subprocess
 from pathlib import Path
 
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
 _FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
                       r"no such command|unable to open|undefined parameter|could not find a valid modelname")
 
@@ -67,3 +69,12 @@ def run(deck_text, folder, name, minutes=30):
     if done.returncode != 0 or problems:
         raise SimulationError(f"{deck}: exit {done.returncode}; " + "; ".join(problems[:5]))
     return text
+
+
+def spice_number(text):
+    """A SPICE value such as 0.3n or 12k as a float."""
+    found = re.fullmatch(r"(?i)([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.strip())
+    if not found:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    scale = 1e6 if (found.group(2) or "").lower() == "meg" else SUFFIXES.get((found.group(2) or "").lower(), 1.0)
+    return float(found.group(1)) * scale
