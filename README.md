@@ -140,4 +140,5 @@ cells took under a minute each. The slowest runs were the `trim` runs, each with
 three-phase chain runs (930 s at ss_hot, where the trim picked code 9, and 790 to 805 s for the mismatch
 samples that picked another code), then `p1db` at tt (577 s, its four levels side by side) and the `chain`
 runs (389 to 524 s). Bench times were taken from the first and last file times of each run folder, because
-`report.json` gives only the check's total. From its CPU time, a 2-core machine would need about 75 minutes; that was not run.
+`report.json` gives only the check's total. A second `.ci/run` on a clean clone of commit 5c37d16, after the
+two number readers of the Python code became one, gave the same 81 figures and verdicts in 1508 s. From its CPU time, a 2-core machine would need about 75 minutes; that was not run.
