@@ -3,21 +3,9 @@ rxfe chain: zero-IF conversion gain in three phases, supply power and switch str
 
 .param code=8
 .param phase=0
-.param freq=2.44e9
-.param period={1/freq}
 .param prf_dbm=-50
-.param vemf={sqrt(8*50*1e-3*pwr(10,prf_dbm/10))}
 .include benches/supply.inc
-
-* RF TONE AT THE LO FREQUENCY
-VRF emf 0 dc 0 sin(0 {vemf} {freq} 0 0 {phase})
-RS emf rfin 50
-
-* LO, 40 PS EDGES, STARTING AT ITS MEAN
-VLOP lop_emf 0 pwl(0 0.6 20p 1.2 {period/2-20p} 1.2 {period/2+20p} 0 {period-20p} 0 {period} 0.6) r=0
-VLON lon_emf 0 pwl(0 0.6 20p 0 {period/2-20p} 0 {period/2+20p} 1.2 {period-20p} 1.2 {period} 0.6) r=0
-RLOP lop_emf lop 50
-RLON lon_emf lon 50
+.include benches/tone_lo.inc
 
 Xdut rfin lop lon bbp bbn d0 d1 d2 d3 vdd 0 rxfe
 CLP bbp 0 2p
@@ -26,7 +14,7 @@ CLN bbn 0 2p
 .control
 set noaskquit
 option method=gear reltol=1e-4
-save v(bbp) v(bbn) i(VDD) v(xdut.xcore.rf) v(xdut.xcore.ifp) v(xdut.xcore.ifn) v(xdut.xcore.xmix.gp) v(xdut.xcore.xmix.gn)
+save v(bbp) v(bbn) i(VDD) v(xdut.xcore.rf) v(xdut.ifp) v(xdut.ifn) v(xdut.xcore.xmix.gp) v(xdut.xcore.xmix.gn)
 let stop = 400e-9
 let start = stop - 20/2.44e9
 let early_stop = stop - 50e-9
@@ -39,8 +27,8 @@ foreach ph 0 120 240
   let baseband = v(bbp) - v(bbn)
   let gs_p = v(xdut.xcore.xmix.gp) - v(xdut.xcore.rf)
   let gs_n = v(xdut.xcore.xmix.gn) - v(xdut.xcore.rf)
-  let gd_p = v(xdut.xcore.xmix.gp) - v(xdut.xcore.ifp)
-  let gd_n = v(xdut.xcore.xmix.gn) - v(xdut.xcore.ifn)
+  let gd_p = v(xdut.xcore.xmix.gp) - v(xdut.ifp)
+  let gd_n = v(xdut.xcore.xmix.gn) - v(xdut.ifn)
   meas tran bb_$ph avg baseband from=$&start to=$&stop
   meas tran bb_early_$ph avg baseband from=$&early_start to=$&early_stop
   meas tran supply avg i(VDD) from=100n to=$&stop

@@ -9,7 +9,12 @@ rxfe lna: noise figure, input match and trim reach with one switch held on
 VRF emf 0 dc 0 ac 1
 RS emf rfin 50 noisy=0
 
-Xdut rfin lop lon bbp bbn bbp bbn bbp bbn vgp vgn d0 d1 d2 d3 vdd 0 rxfe_core
+Xdut rfin lop lon bbp bbn bbp bbn bbp bbn swp swn ifp ifn vgp vgn d0 d1 d2 d3 vdd 0 rxfe_core
+
+* SWITCH CURRENT METERS AND LOOK-BACK DRIVE
+VMP swp ifp 0
+VMN swn ifn 0
+ILOOK 0 swp dc 0 ac 0
 CLP bbp 0 2p
 CLN bbn 0 2p
 
@@ -22,7 +27,7 @@ let vgs_on = v(xdut.xmix.gp) - v(xdut.rf)
 let vgs_off = v(xdut.xmix.gn) - v(xdut.rf)
 echo "switch_on_vgs_v = $&vgs_on"
 echo "switch_off_vgs_v = $&vgs_off"
-noise v(xdut.ifp) VRF lin 1 2.44e9 2.44e9 1
+noise v(ifp) VRF lin 1 2.44e9 2.44e9 1
 setplot noise1
 let density = inoise_spectrum
 echo "input_noise_density = $&density"
@@ -31,14 +36,43 @@ ac lin 17 2.40e9 2.48e9
 let zin = v(rfin) / (-i(VRF))
 let s11 = db((zin - 50) / (zin + 50))
 meas ac s11_max_db max s11
+ac lin 81 2.0e9 2.8e9
+let zin = v(rfin) / (-i(VRF))
+let s11 = db((zin - 50) / (zin + 50))
+wrdata s11.txt s11
 
-* GAIN INTO THE IF NODE AT EVERY CODE
+* LOOK-BACK ADMITTANCE OF THE HELD-ON SWITCH
+* The current driven into the switch output splits between the switch, back towards the LNA, and the
+* meter into the TIA. The odd LO harmonics set the source resistance that the TIA sees at baseband.
+alter VRF acmag = 0
+alter ILOOK acmag = 1
+foreach k 1 3 5
+  let f = $k * 2.44e9
+  ac lin 1 $&f $&f
+  let look = (1 - i(VMP)) / v(swp)
+  let g = real(look)
+  let b = imag(look)
+  echo "lookback_g_h$k = $&g"
+  echo "lookback_b_h$k = $&b"
+end
+alter ILOOK acmag = 0
+alter VRF acmag = 1
+
+* GAIN, SWITCH CURRENT AND NOISE AT EVERY CODE
+* The matched input is half the source EMF, so the switch current per volt there is twice i(VMP).
+* A one-point noise run leaves its spectrum as the current plot.
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $c
   reset
   ac lin 1 2.44e9 2.44e9
-  let gain = db(v(xdut.ifp))
+  let gain = db(v(ifp))
+  let transfer = 2 * abs(i(VMP))
   echo "gain_code_$c = $&gain"
+  echo "transfer_code_$c = $&transfer"
+  noise v(ifp) VRF lin 1 2.44e9 2.44e9 1
+  let density = inoise_spectrum
+  echo "input_noise_density_code_$c = $&density"
+  print all > noise_summary_code$c
 end
 
 * TOP CODE: SOURCE CURRENT, DRAIN AND MATCH

@@ -8,7 +8,7 @@ rxfe lna loop: loop gain of the noise feedback at M2's gate, one switch held on
 .include benches/held_switch.inc
 RS rfin 0 50
 
-Xdut rfin lop lon bbp bbn bbp bbn bbp bbn vgp vgn d0 d1 d2 d3 vdd 0 rxfe_core
+Xdut rfin lop lon bbp bbn bbp bbn bbp bbn ifp ifn ifp ifn vgp vgn d0 d1 d2 d3 vdd 0 rxfe_core
 CLP bbp 0 2p
 CLN bbn 0 2p
 

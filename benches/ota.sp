@@ -15,7 +15,7 @@ VTN bbn outn dc 0 ac 0
 ITP 0 outp dc 0 ac 0
 ITN 0 outn dc 0 ac 0
 
-Xdut rfin lop lon outp outn bbp bbn bbp bbn vgp vgn d0 d1 d2 d3 vdd 0 rxfe_core
+Xdut rfin lop lon outp outn bbp bbn bbp bbn ifp ifn ifp ifn vgp vgn d0 d1 d2 d3 vdd 0 rxfe_core
 CLP bbp 0 2p
 CLN bbn 0 2p
 

@@ -16,12 +16,17 @@ def gains_by_code(text):
     return {code: figures[f"gain_code_{code}"] for code in CODES}
 
 
-def lna_noise_figure_db(text, summary):
+def lna_noise_figure_db(text, summary, density_name="input_noise_density"):
     """LNA and switch noise figure from the run's input-referred density and its noise summary."""
-    density = read_figures(text, ["input_noise_density"])["input_noise_density"]
+    density = read_figures(text, [density_name])[density_name]
     contributions, total = noise.read_summary(summary)
     share = noise.share_outside(contributions, total, BASEBAND_CELLS)
     return noise.noise_figure_db(density * share**0.5, SOURCE_OHM)
+
+
+def noise_figures_by_code(text, summaries):
+    """LNA noise figure at every code, from the per-code densities and noise summaries {code: text}."""
+    return {code: lna_noise_figure_db(text, summaries[code], f"input_noise_density_code_{code}") for code in CODES}
 
 
 TOP_CODE_FIGURES = ("source_current_code15_ma", "drain_code15_v", "s11_code15_db")
