@@ -3,10 +3,8 @@
 * FEEDBACK
 XRF1 OUTP INN VSS rppd w=2u l=15.82u b=0                 ; 2.07 kohm sets 33 dB at the middle code
 XRF2 OUTN INP VSS rppd w=2u l=15.82u b=0
-XCF1A OUTP INN cap_cmim w=71.6u l=71.6u m=1              ; 7.7 pF, two a side for a 5 MHz corner with Rf
-XCF1B OUTP INN cap_cmim w=71.6u l=71.6u m=1              ; the kit's MIM holds at most 8 pF a device
-XCF2A OUTN INP cap_cmim w=71.6u l=71.6u m=1
-XCF2B OUTN INP cap_cmim w=71.6u l=71.6u m=1
+XCF1 OUTP INN cap_cmim w=66u l=66u m=1                   ; 6.5 pF: 5 MHz with the OTA's own pole at the noise
+XCF2 OUTN INP cap_cmim w=66u l=66u m=1                   ; gain of the translated source, not Rf alone (10 MHz)
 
 * RF RETURN
 XCI1 INP VSS cap_cmim w=63u l=63u m=1                    ; 6 pF, 11 ohm at 2.44 GHz

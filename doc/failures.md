@@ -261,3 +261,13 @@ Figures from `signoff extract` and `signoff run` of each cell's own configuratio
   schematic, where gmin stepping, source stepping and more iterations all failed. Fix: the hints and the
   shunt together, which converge at the four corners on both netlists and at every crossing; the ramps run
   with `uic` and do not see the hints, and the shunt carries under a picoampere.
+
+## Model and baseband
+
+- **The TIA's corner sat at 3.3 MHz, not 5 MHz.** The baseband bench, driven from the translated source
+  resistance (573 ohm across the IF nodes at tt), read a -3 dB corner of 3.27 MHz with Cf of 15.4 pF, and
+  5.10 MHz with the source left open. The OTA's loop gain at a noise gain of about 8 puts a second pole near
+  the Rf·Cf pole, which is also the 50 ns tail of the chain's settling. Fix: Cf of 6.5 pF, one MIM unit a
+  side. The corner is 5.00 MHz at tt and 4.09 to 6.55 MHz at the other corners (model bench), the OTA's
+  differential margin rose to 87 to 99 degrees and the common-mode one to 73 to 80 degrees (ota bench,
+  extracted core, `signoff sim` on the working tree).
