@@ -1,0 +1,128 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+from rxfe import lna, model, noise, spice, trim
+from rxfe.logs import read_figures
+
+HARMONICS = (1, 3, 5)
+BASEBAND_FIGURES = ("transimpedance_ohm", "transimpedance_1mhz_ohm", "corner_hz", "output_noise_1mhz")
+BASEBAND_GROUPS = {"ota": "xota.", "rf": "xfb.", "bias": "xbias."}
+
+
+def transfers(text):
+    """RF current into the held-on switch per volt at the matched input (S), at every code."""
+    figures = read_figures(text, [f"transfer_code_{code}" for code in trim.CODES])
+    return {code: figures[f"transfer_code_{code}"] for code in trim.CODES}
+
+
+def lookback_conductances(text):
+    """Real part of the held-on switch's look-back admittance (S) at each odd LO harmonic."""
+    figures = read_figures(text, [f"lookback_g_h{k}" for k in HARMONICS])
+    return {k: figures[f"lookback_g_h{k}"] for k in HARMONICS}
+
+
+@dataclass
+class Parameters:
+    """What the model takes from the block simulations at one corner."""
+
+    transfers: dict
+    source_ohm: float
+    transimpedance_ohm: float
+    transimpedance_1mhz_ohm: float
+    corner_hz: float
+    baseband_noise: float  # differential output, V/sqrt(Hz) at 1 MHz
+    baseband_shares: dict
+
+    def gain(self, code, at_1mhz=False):
+        transimpedance = self.transimpedance_1mhz_ohm if at_1mhz else self.transimpedance_ohm
+        return float(model.conversion_gain(self.transfers[code], transimpedance))
+
+    def gain_db(self, code):
+        return float(model.db(self.gain(code)))
+
+    def dsb_factor(self, code, lna_nf_db):
+        """DSB noise factor at 1 MHz after trim to `code`, F_LNA taken at that code."""
+        lna_factor = 10.0 ** (lna_nf_db / 10.0)
+        return float(model.dsb_noise_factor(lna_factor, self.baseband_noise, self.gain(code, at_1mhz=True)))
+
+
+def baseband_shares(summary):
+    """Share of the baseband output noise power of the OTA, the feedback network and the bias cell."""
+    contributions, total = noise.read_summary(summary)
+    totals = noise.device_totals(contributions)
+    power = sum(value**2 for value in totals.values())
+    if not total > 0 or abs(power / total**2 - 1.0) > 0.01:
+        raise ValueError(f"device noise adds to {power**0.5:.4g}, not the total {total:.4g}")
+    shares = {}
+    for group, path in BASEBAND_GROUPS.items():
+        members = [value**2 for name, value in totals.items() if path in name]
+        if not members:
+            raise ValueError(f"no device of the {group} group ({path}) in the baseband noise summary")
+        shares[group] = sum(members) / power
+    return shares
+
+
+def parameters(lna_text, baseband_text, baseband_summary, source_ohm):
+    figures = read_figures(baseband_text, BASEBAND_FIGURES)
+    return Parameters(transfers(lna_text), source_ohm, figures["transimpedance_ohm"],
+                      figures["transimpedance_1mhz_ohm"], figures["corner_hz"], figures["output_noise_1mhz"],
+                      baseband_shares(baseband_summary))
+
+
+@dataclass
+class Run:
+    text: str
+    folder: Path
+
+    @property
+    def summary(self):
+        return (self.folder / "noise_summary.txt").read_text()
+
+
+class Blocks:
+    """Runs the benches that feed the model, each in a folder of its own inside the bench's folder."""
+
+    def __init__(self, root, folder, header, netlist):
+        self.root, self.folder, self.header, self.netlist = Path(root), Path(folder), header, netlist
+
+    def run(self, bench, name, **params):
+        deck = spice.deck_from_bench(self.root / "benches" / bench, self.root, self.header, self.netlist, params)
+        return Run(spice.run(deck, self.folder / name, name), self.folder / name)
+
+    def lna(self, code):
+        return self.run("lna.sp", f"lna_code{code}", code=code)
+
+    def model_parameters(self, middle):
+        """Baseband bench driven from the source resistance that the lna run's look-back admittance gives."""
+        source_ohm = float(model.source_resistance(lookback_conductances(middle.text)))
+        baseband = self.run("baseband.sp", "baseband", code=trim.MIDDLE_CODE, rsource=f"{source_ohm:.6g}")
+        summary = (baseband.folder / "baseband_noise_summary.txt").read_text()
+        return parameters(middle.text, baseband.text, summary, source_ohm)
+
+
+def model_at_middle_code(blocks):
+    """The middle-code lna run, the model's parameters, and its gain there, which is the trim's reading."""
+    middle = blocks.lna(trim.MIDDLE_CODE)
+    found = blocks.model_parameters(middle)
+    return middle, found, found.gain_db(trim.MIDDLE_CODE)
+
+
+def model_figures(found, code, selected):
+    """The model's figures at the selected code, and what explains them."""
+    lna_nf_db = lna.lna_noise_figure_db(selected.text, selected.summary)
+    dsb = found.dsb_factor(code, lna_nf_db)
+    figures = {
+        "model_gain_db": found.gain_db(code),
+        "lna_nf_db": lna_nf_db,
+        "dsb_nf_db": float(model.noise_figure_db(dsb)),
+        "ssb_nf_db": float(model.noise_figure_db(model.ssb_noise_factor(dsb))),
+        "source_ohm": found.source_ohm,
+        "transimpedance_ohm": found.transimpedance_ohm,
+        "baseband_corner_mhz": found.corner_hz / 1e6,
+        "baseband_noise_nv": found.baseband_noise * 1e9,
+        "ota_noise_gain": 1.0 + 2.0 * found.transimpedance_ohm / found.source_ohm,
+        "s11_max_db": read_figures(selected.text, ["s11_max_db"])["s11_max_db"],
+    }
+    figures.update({f"baseband_share_{group}": share for group, share in found.baseband_shares.items()})
+    figures.update({f"model_gain_code_{c}_db": found.gain_db(c) for c in trim.CODES})
+    return figures
