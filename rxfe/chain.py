@@ -37,3 +37,33 @@ def figures(text):
         "switch_vgs_max_v": largest(text, "vgs"),
         "switch_vgd_max_v": largest(text, "vgd"),
     }
+
+
+# COMMUTATION BENCH
+INJECTED_A = 10e-6
+
+
+def commutation_figures(text):
+    """Held-switch model's factors as the commutating receiver shows them, from the commutation bench's log.
+
+    The RF current is the fundamental of both switch currents, projected on the LO's cosine and sine; across
+    the three tone phases each projection carries the whole amplitude, and their mean is taken. The injected
+    runs drive +10 uA and then -10 uA into IFP (out of IFN), a differential current of twice that.
+    """
+    names = [f"{kind}_{phase}" for kind in ("bb", "idc", "rf_cos", "rf_sin") for phase in PHASES]
+    figures = read_figures(text, names + ["input_amplitude_v", "injected_bb_plus", "injected_bb_minus"])
+
+    def amplitude(kind):
+        return threephase.amplitude([figures[f"{kind}_{phase}"] for phase in PHASES], PHASES)
+
+    rf_current = (amplitude("rf_cos") + amplitude("rf_sin")) / 2
+    baseband_current = amplitude("idc")
+    baseband = amplitude("bb")
+    injected = (figures["injected_bb_plus"] - figures["injected_bb_minus"]) / 2
+    return {
+        "rf_transfer_s": rf_current / figures["input_amplitude_v"],
+        "commutation_factor": baseband_current / rf_current,
+        "tia_transimpedance_ohm": baseband / baseband_current,
+        "gain_db": threephase.gain_db(baseband, figures["input_amplitude_v"]),
+        "injected_transimpedance_ohm": injected / (2 * INJECTED_A),
+    }

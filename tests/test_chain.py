@@ -65,3 +65,37 @@ def test_missing_early_window_fails():
     text = "\n".join(line for line in run_log().splitlines() if not line.startswith("bb_early_120"))
     with pytest.raises(ReadingError):
         chain.settling_db(text)
+
+
+def commutation_log(rf=33.1e-6, factor=0.652, transimpedance=2070.0, phi=40.0, injected=0.0402):
+    lines = ["input_amplitude_v = 1.000000e-03"]
+    for theta in chain.PHASES:
+        angle = math.radians(theta - phi)
+        baseband_current = rf * factor * math.cos(angle)
+        lines.append(f"idc_{theta} = {3e-7 + baseband_current:.9e}")
+        lines.append(f"bb_{theta} = {0.01 + transimpedance * baseband_current:.9e}")
+        lines.append(f"rf_cos_{theta} = {5e-7 + rf * math.cos(angle):.9e}")
+        lines.append(f"rf_sin_{theta} = {-2e-7 + rf * math.sin(angle):.9e}")
+    lines.append(f"injected_bb_plus = {0.003 + injected:.9e}")
+    lines.append(f"injected_bb_minus = {0.003 - injected:.9e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_commutation_known_answer():
+    figures = chain.commutation_figures(commutation_log())
+    assert figures["rf_transfer_s"] == pytest.approx(0.0331, rel=1e-6)
+    assert figures["commutation_factor"] == pytest.approx(0.652, rel=1e-6)
+    assert figures["tia_transimpedance_ohm"] == pytest.approx(2070.0, rel=1e-6)
+    assert figures["injected_transimpedance_ohm"] == pytest.approx(2010.0, rel=1e-6)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(0.0331 * 0.652 * 2070.0 / 1e-3 * 1e-3), abs=1e-6)
+
+
+def test_commutation_injection_sign():
+    # a swapped pair of injected runs reads a negative transimpedance
+    figures = chain.commutation_figures(commutation_log(injected=-0.0402))
+    assert figures["injected_transimpedance_ohm"] == pytest.approx(-2010.0, rel=1e-6)
+
+
+def test_commutation_missing_phase_fails():
+    with pytest.raises(ReadingError):
+        chain.commutation_figures(commutation_log().replace("rf_sin_240", "rf_sin_x"))
