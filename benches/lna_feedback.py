@@ -136,10 +136,12 @@ def open_resistance(code, ls):
     return figures["re_zin_ohm"]
 
 
+# Re(Zin) scatters by about 0.01 ohm between runs whose Ls differs by a few parts in 1e4, as each operating
+# point re-converges, so the search stops within 0.02 ohm (an Ls ratio within 0.0005).
 ratios = {}
 for code in CODES:
     target = closed[f"re_zin_ohm_code{code}"]
-    ls = lna.secant(lambda value: open_resistance(code, value), ls_design, 1.5 * ls_design, target, 0.005)
+    ls = lna.secant(lambda value: open_resistance(code, value), ls_design, 1.5 * ls_design, target, 0.02)
     ratios[code] = ls / ls_design
 
 design = opened[(8, ls_design)]
