@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all chain check test layout signoff table review clean
+.PHONY: all chain check test layout signoff table review yield plots clean
 
 # RECEIVER AT TYPICAL
 all: chain
@@ -53,8 +53,22 @@ table: $(VENV)/ready layout
 
 # ONE-OFF RECORDS
 # M1's and the cascode's saturation margins at code 15, and Re(Zin) with M2 active and with its gate grounded.
+# The switch currents of the commutating receiver at tt, against the model's held-switch factors.
 review: $(VENV)/ready layout
 	-signoff sim signoff/rxfe.toml lna_feedback --corner ss_hot,ss_cold,tt --schematic
+	-signoff sim signoff/rxfe.toml commutation --corner tt
+
+# TRIM YIELD THROUGH THE MODEL
+# Thirty fixed-seed samples at tt, block simulations only; the rows may be missed here, and the result is
+# recorded with its misses by make plots.
+yield: $(VENV)/ready layout
+	-signoff sim signoff/rxfe.toml model --corner tt --samples 30 --out build/signoff/yield
+
+# DATASHEET PLOTS
+# RUN names the sign-off run in build/signoff/rxfe that the plots come from, for their captions.
+plots: $(VENV)/ready layout
+	@test -n "$(RUN)" || { echo "make plots needs RUN=\"the run's name\""; exit 1; }
+	python3 doc/plots.py build/signoff/rxfe --run "$(RUN)" --yield build/signoff/yield --out doc/plots
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
