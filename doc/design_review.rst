@@ -154,7 +154,7 @@ named, and CR1's ratio also from the lna_feedback bench in the run of commit 573
        -4.4/+4.4 dB, because the input's active real part hardly moves with gm1.
      - medium
      - The per-code table already comes from transistor runs; the model's G(code) must too.
-     - The trim bench; the model (pending).
+     - The model's G(code) comes from the lna bench's switch current at every code; row ``model_agreement``.
 
 Review of the first cut and of the revised LNA plan
 ---------------------------------------------------
@@ -192,9 +192,10 @@ tree of this change, and the whole ``signoff run`` recorded in the README. Rows 
        branch's share of the LNA current settles through the OTA's finite gain-bandwidth, which makes the
        virtual ground inductive (about Rf over the gain-bandwidth in radians, 5 uH), and the tail grows to
        50 ns at tt. Halving the Miller capacitors took it to 40 ns but cost the CM margin (49 to 54 degrees).
-       The 5 MHz corner alone needs about 250 ns for 0.05 dB, so the chain runs 400 ns.
+       The 5 MHz corner alone needs about 250 ns for 0.05 dB, so the chain runs 400 ns. R12 later found the
+       tail to be the TIA's own corner with the translated source, and moved it back to 5 MHz.
      - Row ``chain_settling`` (at most 0.05 dB, every corner): 0.005 dB at tt and 0.015 dB at ss_hot in
-       the clean-clone run of commit 6131cb4.
+       the clean-clone run of commit 6131cb4, 0.0005 and 0.0015 dB in that of commit 217e251.
    * - R3
      - The held-switch benches stand in for the commutating circuit at the input.
      - found sound
@@ -257,3 +258,32 @@ tree of this change, and the whole ``signoff run`` recorded in the README. Rows 
        that many fingers, as the kit's PCell and its model have them; every wiring capacitor and junction area
        of Magic's is kept. The LNA's own configuration simulates Magic's netlist as written.
      - ``tests/test_merge.py``; row ``lna_cell_s11`` of ``signoff/lna.toml``.
+   * - R12
+     - Driven from the translated source resistance (573 ohm across the IF nodes at tt), the TIA's corner is
+       3.27 MHz with Cf of 15.4 pF, against 5.10 MHz with the source left open (baseband bench, ``signoff
+       sim`` at tt on the working tree). The OTA's loop gain at a noise gain of about 8 puts a second pole
+       near the Rf·Cf pole; this is also the 50 ns tail of R2.
+     - medium
+     - Cf of 6.5 pF, one MIM unit a side. In the clean-clone run of commit 217e251 the corner is 5.00 MHz at
+       tt and 4.09 to 6.55 MHz over the corners, the OTA's margins are 87.3 to 98.5 degrees (differential)
+       and 73.1 to 79.9 degrees (common mode), and the chain settles to 0.0015 dB over its last 50 ns.
+     - The baseband bench inside the trim bench (``baseband_corner_mhz``, every corner); rows ``ota_pm``,
+       ``ota_cm_pm``, ``ota_cm_pm_hot_low_supply`` and ``chain_settling``.
+   * - R13
+     - The model reads the gain 0.15 to 0.36 dB below the transistors (32.84 against 33.02 dB at tt, code 8,
+       in the clean-clone run of commit 217e251), just over the plan's 0.35 dB for the model at ss_cold. The
+       commutation bench at tt splits it: the RF current into the pair while it commutates is 33.2 mA/V
+       against 34.4 mA/V held, and the DC current into the TIA is 0.652 of the RF current against 2/pi less
+       the 3% that the translated source takes. A DC current driven into the IF nodes with the LO running
+       reads 2010 ohm against the model's 2006 ohm, so the translated source itself holds.
+     - low
+     - None. The conversion gain after trim is still 33.02 to 33.47 dB, inside 32 to 34 dB.
+     - Row ``model_agreement`` (at most 1 dB, every corner); the commutation bench (``make review``).
+   * - R14
+     - At ss_hot the LNA's noise figure rises to 5.5 dB at code 0 and passes 4.5 dB below code 4. Only a part
+       whose middle-code reading is about 2 dB above the corner's (32.2 dB, with a sigma of 0.5 dB over the
+       mismatch samples at tt) would pick such a code there.
+     - found sound
+     - None needed.
+     - Row ``lna_nf_selected`` (the noise figure at the selected code, every corner); ``nf_code_N_db``
+       printed by the lna bench.

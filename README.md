@@ -28,7 +28,7 @@ at VDD through their own ports (VGP, VGN), and the TIA's virtual grounds take th
 | `lna` | `circuits/lna.spice` | M1 (400 um, L = 0.13 um) with a 160 um cascode at 0.84 VDD, M2 (280 um PMOS noise feedback at 1.8 mA), Rd = 120 ohm, DC block, M2 gate coupling, Cc = 5.4 pF; drawn |
 | `mixer` | `circuits/mixer.spice` | two switches of two 5 um units each (A B B A between dummies), 1 pF LO coupling, 10 kohm gate bias to VGP and VGN; drawn |
 | `ota` | `circuits/ota.spice` | two-stage Miller OTA, 200/1 um NMOS input pair in a common-centroid row, CMFB from CMP/CMN against VDD/2, common-mode start-up; drawn |
-| `tia_fb` | `circuits/tia_fb.spice` | Rf = 2.07 kohm, Cf = 15.4 pF (5 MHz), Cin = 6 pF |
+| `tia_fb` | `circuits/tia_fb.spice` | Rf = 2.07 kohm, Cf = 6.5 pF (5 MHz with the OTA's own pole), Cin = 6 pF |
 | `bias` | `circuits/bias.spice` | core A with the 4-bit rppd trim, core C as its code-8 copy, a squarer (A squared over C) into the cascoded VB1 replica; core B for VB2 and IBOTA |
 | `rxfe` | `circuits/rxfe.spice` | top level: Lg = 10 nH and Ls = 0.3 nH as lumped Q = 10 models, the five cells, VGP/VGN to VDD |
 
@@ -49,67 +49,58 @@ simulates Magic's netlist as written.
 
 ## Results
 
-The extracted columns come from the `signoff run` of commit 6131cb4 made by `.ci/run` on a clean clone
-with an empty HOME on 2026-12-22 (drawn core extracted as above, `bias` and `tia_fb` schematic). Its
-verdict was SIGNOFF OPEN, with the rows in `signoff/pending` open; an earlier `make check` on commit
-4703894 gave the same 81 figures. The schematic columns come from `signoff sim` of every bench of
-`signoff/rxfe.toml` with `--schematic --samples 0` at the four corners, on commit b9cee11 and for the
-start-up bench on 7adf6c6, whose circuits are those of 6131cb4. Lg was tuned for the drawn input, so the
-schematic runs are detuned by the same 10 nH.
+The datasheet, `doc/datasheet.md`, has the ports, operating conditions, trim procedure, model and plots.
+The extracted columns below come from the `signoff run` of commit 217e251 made by `.ci/run` on a clean
+clone with an empty HOME on 2026-12-22 (drawn core extracted as above, `bias` and `tia_fb` schematic). Its
+verdict was SIGNOFF OPEN, with only the row in `signoff/pending` open. The schematic columns come from
+`signoff sim` of every bench of `signoff/rxfe.toml` with `--schematic` on the working tree that became
+commit 217e251, with the same circuits and benches. Lg was tuned for the drawn input, so the schematic runs
+are detuned by the same 10 nH.
 
 | Row | Limit | Extracted tt | ss_cold | ss_hot | ff_cold | Schematic tt | Schematic worst |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Conversion gain after trim (dB) | 32 to 34 | 33.02 | 32.85 | 33.09 | 33.23 | 32.90 | 32.82 (ff_cold) |
-| Selected code (reading at code 8, dB) | | 8 (33.02) | 8 (32.85) | 9 (32.48) | 8 (33.23) | 11 (31.13) | 12 (30.70, ss_hot) |
-| Gain at code 8, untrimmed (dB) | 29.5 to 36.5; 32 to 34 at tt | 33.02 | 32.85 | 32.48 | 33.23 | 31.13 | 30.70 (ss_hot) |
-| Gain after trim, five mismatch samples (dB) | 32 to 34 | 32.73 to 33.04 | | | | not run | |
+| Conversion gain after trim (dB) | 32 to 34 | 33.02 | 33.47 | 33.10 | 33.22 | 32.90 | 32.82 (ff_cold) |
+| Model's reading at code 8 (dB) and selected code | 29.5 to 36.5 | 32.84, 8 | 32.50, 9 | 32.23, 9 | 33.08, 8 | 30.92, 11 | 30.35, 12 (ss_cold) |
+| Model gain minus transistor gain (dB) | at most 1 | 0.18 | 0.36 | 0.25 | 0.15 | 0.21 | 0.44 (ss_cold) |
+| Gain at code 8, untrimmed (dB) | 29.5 to 36.5; 32 to 34 at tt | 33.02 | 32.86 | 32.49 | 33.22 | 31.13 (missed) | 30.71 (ss_hot) |
+| Gain after trim, five mismatch samples (dB) | 32 to 34 | 33.05 to 33.27 | | | | 33.00 to 33.48 | |
+| Trim yield, five samples (model) | 1 | 1 | | | | 1 | |
+| DSB noise figure at 1 MHz (dB, model estimate) | at most 7 | 5.31 | 4.06 | 5.90 | 4.09 | 5.34 | 5.91 (ss_hot) |
+| SSB noise figure at 1 MHz (dB, model estimate) | | 8.32 | 7.07 | 8.91 | 7.10 | 8.35 | 8.92 (ss_hot) |
 | LNA noise figure, code 8 (dB, estimate) | at most 4.5 | 3.02 | 2.52 | 3.60 | 2.36 | 3.60 | 4.24 (ss_hot) |
-| LNA noise figure at the selected code (dB, estimate) | at most 4.5 | 3.02 | 2.52 | 3.41 | 2.36 | 3.04 | 3.40 (ss_hot) |
-| S11 at the selected code, 2.40 to 2.48 GHz (dB) | at most -7 | -20.0 | -19.9 | -18.7 | -22.2 | -9.9 | -8.6 (ss_cold) |
-| Trim reach down / up (dB) | at least 3.5 each | 4.13 / 4.36 | 4.47 / 4.08 | 4.50 / 4.26 | 3.69 / 3.96 | 3.87 / 4.32 | 3.53 / 4.04 (ff_cold) |
+| LNA noise figure at the selected code (dB, estimate) | at most 4.5 | 3.02 | 2.38 | 3.41 | 2.36 | 3.04 | 3.40 (ss_hot) |
+| S11 at the selected code, 2.40 to 2.48 GHz (dB) | at most -7 | -20.0 | -19.6 | -18.7 | -22.2 | -9.9 | -8.6 (ss_cold) |
+| Trim reach down / up (dB) | at least 3.5 each | 4.13 / 4.36 | 4.47 / 4.09 | 4.50 / 4.26 | 3.69 / 3.96 | 3.87 / 4.32 | 3.53 / 4.04 (ff_cold) |
 | Largest trim step (dB) | at most 0.7 | 0.65 | 0.61 | 0.63 | 0.61 | 0.65 | 0.65 (tt) |
-| OTA differential phase margin (deg) | at least 55 | 82.8 | 84.7 | 88.7 | 75.4 | 82.0 | 74.4 (ff_cold) |
-| OTA common-mode phase margin (deg) | at least 55 | 73.9 | 77.9 | 71.7 | 71.0 | 74.2 | 71.3 (ff_cold) |
+| OTA differential phase margin (deg) | at least 55 | 94.1 | 96.2 | 98.5 | 87.3 | 93.6 | 86.6 (ff_cold) |
+| OTA common-mode phase margin (deg) | at least 55 | 76.1 | 79.9 | 74.9 | 73.1 | 76.5 | 73.4 (ff_cold) |
+| TIA -3 dB corner (MHz, baseband bench) | | 5.00 | 4.55 | 4.09 | 6.55 | 5.04 | 4.11 (ss_hot) |
 | Start-up ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 (ss_cold) |
-| Chain settling over the last 50 ns (dB) | at most 0.05 | 0.005 | 0.010 | 0.015 | 0.001 | 0.005 | 0.015 (ss_hot) |
+| Chain settling over the last 50 ns (dB) | at most 0.05 | 0.0005 | 0.0011 | 0.0015 | 0.0001 | 0.0006 | 0.0016 (ss_hot) |
 | Power, code 8 (mW) | at most 6 | 5.28 | | | | 5.28 | |
 | Input 1 dB compression (dBm, stretch) | at least -30 | -23.1 | | | | -21.0 | |
 | Largest switch VGS / VGD (V) | at most 1.65 | 1.22 / 1.22 | 1.06 / 1.06 | 1.12 / 1.12 | 1.28 / 1.28 | 1.23 / 1.23 | 1.29 / 1.29 (ff_cold) |
 | LNA loop, least distance of T from -1 | at least 0.5 | 0.85 | 0.84 | 0.84 | 0.84 | 0.81 | 0.80 (ss_cold) |
-| Ls ratio (stretch 1.5) | at least 1.3 | 1.51 | 1.51 | 1.48 | 1.58 | 1.45 | 1.41 (ss_hot) |
+| Ls ratio (stretch 1.5) | at least 1.3 | 1.51 | 1.51 | 1.48 | 1.57 | 1.44 | 1.41 (ss_hot) |
 | Noise feedback, Re(Zin) closed over open | at least 1.2 | 1.13 | 1.13 | 1.11 | 1.16 | 1.10 | 1.09 (ss_hot) |
-| DSB noise figure (dB), model agreement (dB) | 7, 1 | not built | | | | | |
 
 The noise figures come from `.noise` with one switch held on, so they are estimates for the clocked circuit.
-The OTA's common-mode margin at ff with 85 C and 1.08 V is 56.5 degrees (row `ota_cm_pm_hot_low_supply`).
-The crossings of `signoff/crossings.toml` (ff at 85 C and 1.08 V, ss transistors with bcs passives at
--40 C and at 85 C, ff transistors with wcs passives, tt with wcs and with bcs passives) run the lna, ota and
-startup benches on the drawn core, and every row there was met in the same clean-clone run.
+The DSB and SSB figures are the model's, which cascades the LNA's figure at the selected code with the
+TIA's output noise from the baseband bench (90% of it from the OTA), referred through the model's own gain
+with the source at 290 K. The OTA's common-mode margin at ff with 85 C and 1.08 V is 60.8 degrees (row
+`ota_cm_pm_hot_low_supply`). The crossings of `signoff/crossings.toml` (ff at 85 C and 1.08 V, ss
+transistors with bcs passives at -40 C and at 85 C, ff transistors with wcs passives, tt with wcs and with
+bcs passives) run the lna, ota and startup benches on the drawn core, and every row there was met in the
+same clean-clone run. `make yield` put 30 of 30 mismatch samples at tt inside 33 +- 1 dB through the model
+(trimmed gain 32.72 to 33.29 dB, on the same clone).
 
-The noise feedback now sets a good part of the match. With M2's gate AC-grounded, the Ls that gives the
-same Re(Zin) is 1.48 to 1.58 times the design's 0.3 nH at code 8 (row `ls_ratio`, at least 1.3). The
-lna_feedback bench prints the factors of the fed-back term at every corner; at tt on the extracted LNA:
-
-| Factor at 2.44 GHz, code 8, tt | Value | Plan's phase budget |
-| --- | --- | --- |
-| Zd, the drain impedance that M2 senses | 45.9 ohm at -19.9 deg | 10 deg |
-| Cascode current transfer | 0.983 at -10.6 deg | 7 deg |
-| fb, M2's current into the source over M1's | 0.939 at -33.7 deg | |
-| M1's current over the input current | 2.88 at -100.0 deg | 8 deg beyond 90 |
-| gm2, fT2 | 22.9 mS, 20.7 GHz | |
-| M1 / M2 current | 1.42 / 1.82 mA | |
-
-M1, the cascode and Zd are over their budgets, and the ratio is met because |fb| is near 0.94. Re(Zin)
-closed over open over the whole input stays at 1.11 to 1.16 (row `noise_feedback`, 1.2), because about
-16 ohm of the 45 ohm input resistance is the loss of Lg and Ls and part of the rest does not scale with the
-feedback. The row stays in `signoff/pending` with its analysis and three recorded attempts
-(`doc/failures.md`). At tt the LNA's output noise at the IF node splits into M1 7.7%, cascode 6.6%, M2 0.3%,
-Rd 8.5%, switch pair 13.7%, loss of Lg 18.5% and of Ls 0.2%, and 44.5% from the rest, mostly the OTA and
-the feedback network, whose noise at RF does not reach baseband and is left out of the LNA figure.
-
-At code 15 M1 carries 3.68 mA at tt and 3.49 mA at ss_hot, and its Vds minus Vdsat is 0.066 V at ss_cold
-and 0.075 V at ss_hot (cascode 0.271 and 0.169 V). The chain runs 400 ns a phase because the 5 MHz
-baseband corner and the OTA's finite gain-bandwidth settle with a tail near 50 ns (finding R2).
+The noise feedback sets a good part of the match. With M2's gate AC-grounded, the Ls that gives the same
+Re(Zin) is 1.48 to 1.57 times the design's 0.3 nH at code 8 (row `ls_ratio`, at least 1.3). Re(Zin) closed
+over open over the whole input stays at 1.11 to 1.16 (row `noise_feedback`, 1.2), because about 16 ohm of
+the 45 ohm input resistance is the loss of Lg and Ls and part of the rest does not scale with the feedback.
+The row stays in `signoff/pending` with its analysis and three recorded attempts (`doc/failures.md`). The
+lna_feedback bench prints the factors of the fed-back term (Zd, the cascode transfer, fb, M1's current
+gain, gm2 and fT2) with their angles at every corner, and the lna bench the noise shares.
 
 ## Running it
 
@@ -121,9 +112,14 @@ make layout   # the drawn core: GDS, Magic's netlists and their joined fingers i
 make check    # unit tests, the layouts, then signoff run on every configuration in signoff/
 ```
 
-`make` creates a Python environment in `.venv` with numpy and pytest from PyPI. Other targets:
-`make table` regenerates the trim table `trim/table.csv` from the lna bench at tt, and `make review` runs the
-one-off records outside CI (M1's saturation margin at code 15, Re(Zin) with M2 active and grounded).
+`make` creates a Python environment in `.venv` with numpy, matplotlib and pytest from PyPI. Other targets:
+
+| Target | What it does |
+| --- | --- |
+| `make table` | regenerates the trim table `trim/table.csv` from the lna bench at tt |
+| `make yield` | runs 30 fixed-seed mismatch samples at tt through the block simulations and the model, into `build/signoff/yield` |
+| `make plots RUN="..."` | redraws the datasheet's plots in `doc/plots/` from the sign-off run in `build/signoff/rxfe` and the yield run, naming the run on each |
+| `make review` | the one-off records outside CI: M1's saturation margin at code 15, Re(Zin) with M2 active and grounded, and the switch currents of the commutating receiver |
 
 The project needs `signoff`, the sign-off command installed on the machine, and KLayout and Magic beside
 it. It runs every bench at the corners of `signoff/rxfe.limits.toml` and holds each figure to its limit;
@@ -134,11 +130,11 @@ prints; while any stand there the verdict is at best SIGNOFF OPEN.
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 6131cb4 took 1461 s of wall time on this 8-core machine (145 CPU
-minutes), of which the `signoff run` of `signoff/rxfe.toml` took 1363 s; the crossings and the three drawn
-cells took under a minute each. The slowest runs were the `trim` runs, each with one or two 400 ns
-three-phase chain runs (930 s at ss_hot, where the trim picked code 9, and 790 to 805 s for the mismatch
-samples that picked another code), then `p1db` at tt (577 s, its four levels side by side) and the `chain`
-runs (389 to 524 s). Bench times were taken from the first and last file times of each run folder, because
-`report.json` gives only the check's total. A second `.ci/run` on a clean clone of commit 5c37d16, after the
-two number readers of the Python code became one, gave the same 81 figures and verdicts in 1508 s. From its CPU time, a 2-core machine would need about 75 minutes; that was not run.
+`.ci/run` on a clean clone of commit 217e251 took 1020 s of wall time on this 8-core machine (114 CPU
+minutes), of which the `signoff run` of `signoff/rxfe.toml` took 863 s for its rows and 60 s for its two
+planted circuit faults; the crossings and the three drawn cells took under a minute each. The slowest runs
+were the `trim` runs, each with one 400 ns three-phase chain run at the selected code (437 to 503 s at the
+corners, 314 to 372 s for the mismatch samples), then `p1db` at tt (499 s, its four levels side by side)
+and the `chain` runs (439 to 443 s). Bench times were taken from the first and last file times of each run
+folder, because `report.json` gives only the check's total. From its CPU time, a 2-core machine would need
+about an hour; that was not run.
