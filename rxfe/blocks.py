@@ -49,10 +49,7 @@ class Parameters:
 def baseband_shares(summary):
     """Share of the baseband output noise power of the OTA, the feedback network and the bias cell."""
     contributions, total = noise.read_summary(summary)
-    totals = noise.device_totals(contributions)
-    power = sum(value**2 for value in totals.values())
-    if not total > 0 or abs(power / total**2 - 1.0) > 0.01:
-        raise ValueError(f"device noise adds to {power**0.5:.4g}, not the total {total:.4g}")
+    totals, power = noise.checked_totals(contributions, total)
     shares = {}
     for group, path in BASEBAND_GROUPS.items():
         members = [value**2 for name, value in totals.items() if path in name]

@@ -86,10 +86,7 @@ def noise_shares(summary, devices=SCHEMATIC_DEVICES):
     a group finds no device in the summary.
     """
     contributions, total = noise.read_summary(summary)
-    totals = noise.device_totals(contributions)
-    power = sum(value**2 for value in totals.values())
-    if not total > 0 or abs(power / total**2 - 1.0) > 0.01:
-        raise ValueError(f"device noise adds to {power**0.5:.4g}, not the total {total:.4g}")
+    totals, power = noise.checked_totals(contributions, total)
     groups = {role: [f".xlna.{name}." for name in names] for role, names in devices.items()}
     groups.update({group: [path] for group, path in CELL_GROUPS.items()})
     shares = {}

@@ -39,15 +39,21 @@ def device_totals(contributions):
     return {name: contributions[name] for name in names if name not in parts}
 
 
+def checked_totals(contributions, total):
+    """Each device's total and their summed power, which must match the total output noise within 1%."""
+    totals = device_totals(contributions)
+    power = sum(value**2 for value in totals.values())
+    if not total > 0 or abs(power / total**2 - 1.0) > 0.01:
+        raise ValueError(f"device noise adds to {power**0.5:.4g}, not the total {total:.4g}")
+    return totals, power
+
+
 def share_outside(contributions, total, excluded):
     """Share of the output noise power made by devices whose path contains none of the excluded cells.
 
     The device totals must add up to the total output noise within 1%, or the summary is not trusted.
     """
-    totals = device_totals(contributions)
-    power = sum(value**2 for value in totals.values())
-    if not total > 0 or abs(power / total**2 - 1.0) > 0.01:
-        raise ValueError(f"device noise adds to {power**0.5:.4g}, not the total {total:.4g}")
+    totals, power = checked_totals(contributions, total)
     kept = sum(value**2 for name, value in totals.items() if not any(cell in name for cell in excluded))
     return kept / power
 
