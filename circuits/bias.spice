@@ -1,4 +1,4 @@
-.subckt bias D0 D1 D2 D3 VB1 VB2 IBOTA VDD VSS
+.subckt bias D0 D1 D2 D3 VB1 VB2 IBI IBQ VDD VSS
 
 * CASCODE GATE
 * Behind its cascode M1 sees only 0.25 V of drain voltage at ss_cold, and at L = 0.13 um its current
@@ -63,12 +63,19 @@ XMPC4 nq3 nc2 VDD VDD sg13_lv_pmos w=32u l=4u ng=4            $ core C through t
 XMQ1 nq1 nq1 VDD VDD sg13_lv_pmos w=320u l=1u ng=32           $ wide, weak inversion keeps the loop exponential
 XMQ2 nq2 nq2 nq1 nq1 sg13_lv_pmos w=320u l=1u ng=32
 XMQ3 VSS nq2 nq3 nq3 sg13_lv_pmos w=320u l=1u ng=32
-XMQ4 VB1 nq3 VDD VDD sg13_lv_pmos w=320u l=1u ng=32           $ one unit, M1 near 1.4 mA at code 8
+XMQ4 rx nq3 VDD VDD sg13_lv_pmos w=320u l=1u ng=32            $ one unit, M1 near 1.35 mA at code 8
 
 * VB1 REPLICA
+* Tied as a diode, the replica's cascode sat in triode with its drain at VB1, so the replica ran at a Vds
+* near VB1 while M1 runs at the cascode gate's 0.84 VDD less a Vgs. The M1 ratio then rose with VDD and fell
+* with the code, and the trim's reach shrank at ff, 85 C and 1.32 V. A follower now drives VB1 from the
+* cascode's drain, which lets the cascode saturate and hold the replica at M1's Vds.
 XMNR1 dr VB1 VSS VSS sg13_lv_nmos w=4u l=0.13u                $ one M1 finger, sets the M1 ratio
-XMCR1 VB1 cas dr VSS sg13_lv_nmos w=1.6u l=0.13u              $ one cascode finger at M1's current, so the replica's Vds follows M1's
-XCB1 VB1 VSS cap_cmim w=30u l=30u m=1                         $ 1.35 pF, shunts RF from M1's gate
+XMCR1 rx cas dr VSS sg13_lv_nmos w=1.6u l=0.13u               $ one cascode finger at M1's current
+XMF VDD rx VB1 VSS sg13_lv_nmos w=20u l=2u ng=2               $ long, low Vt: rx sits a quarter volt above VB1, inside the squarer's room at 1.08 V
+XMFB VB1 nb1 VSS VSS sg13_lv_nmos w=8u l=1u ng=2              $ 9 uA from core B, the follower's pull-down
+XCX rx VSS cap_cmim w=73u l=73u m=1                           $ 8 pF, the loop's dominant pole; 1.2 or less of impedance peaking at code 15
+XCB1 VB1 VSS cap_cmim w=14u l=14u m=1                         $ 0.3 pF, kept small so the follower's pole stays far out
 
 * CORE B
 XMPB1 nb1 nb2 VDD VDD sg13_lv_pmos w=8u l=2u ng=2             $ long for low gds
@@ -86,7 +93,8 @@ XMSB3 nb2 stb nb1 VSS sg13_lv_nmos w=1u l=0.5u
 XMNB3 VB2 nb1 VSS VSS sg13_lv_nmos w=14.2u l=1u ng=3          $ sets M2 near 1.8 mA at tt
 XMPR2 VB2 VB2 VDD VDD sg13_lv_pmos w=5u l=0.13u               $ one 5 um finger of M2
 XCB2 VB2 VDD cap_cmim w=30u l=30u m=1                         $ 1.35 pF to VDD, the reference of M2's gate
-XMPB3 IBOTA nb2 VDD VDD sg13_lv_pmos w=46u l=2u ng=10         $ 50 uA into the OTA
+XMPB3 IBI nb2 VDD VDD sg13_lv_pmos w=46u l=2u ng=10           $ 50 uA into the I channel's OTA
+XMPB4 IBQ nb2 VDD VDD sg13_lv_pmos w=46u l=2u ng=10           $ 50 uA into the Q channel's OTA
 
 * WIRE LOADS
 XCw1 na2 VSS cparasitic c=10f
@@ -97,8 +105,10 @@ XCw5 nq3 VSS cparasitic c=10f
 XCw6 nq1 VSS cparasitic c=10f
 XCw7 VB1 VSS cparasitic c=20f
 XCw8 VB2 VSS cparasitic c=20f
-XCw9 IBOTA VSS cparasitic c=20f
+XCw9 IBI VSS cparasitic c=20f
+XCw13 IBQ VSS cparasitic c=20f
 XCw10 nc2 VSS cparasitic c=10f
 XCw11 cas VSS cparasitic c=10f
+XCw14 rx VSS cparasitic c=10f
 XCw12 nsa VSS cparasitic c=10f
 .ends
