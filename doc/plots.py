@@ -441,7 +441,9 @@ def plot_layout(gds, out, run_name):
     heights = [cell["box"][3] - cell["box"][1] for cell in cells]
     headroom = max(heights) * 1.15
 
-    fig, all_axes = new_figure(run_name, ncols=len(cells), gridspec_kw={"width_ratios": widths})
+    # Each panel gets a margin on both sides, so the outline of the widest cell is not cut at the edge.
+    pad = 0.03 * max(widths)
+    fig, all_axes = new_figure(run_name, ncols=len(cells), gridspec_kw={"width_ratios": [w + 2 * pad for w in widths]})
     for axes, cell, width, height in zip(all_axes, cells, widths, heights):
         left, bottom = cell["box"][:2]
         for name, colour in LAYERS.items():
@@ -449,8 +451,8 @@ def plot_layout(gds, out, run_name):
         axes.add_patch(Rectangle((left, bottom), width, height, fill=False, edgecolor="0.3", linewidth=0.6))
         axes.text(left, bottom + height + 0.02 * headroom, f"{cell['name']}\n{width:.1f} x {height:.1f} um",
                   fontsize=9, va="bottom")
-        axes.set_xlim(left, left + width)
-        axes.set_ylim(bottom, bottom + headroom)
+        axes.set_xlim(left - pad, left + width + pad)
+        axes.set_ylim(bottom - pad, bottom + headroom)
         axes.set_aspect("equal", anchor="C")
         axes.axis("off")
 
