@@ -93,8 +93,8 @@ XMSB3 nb2 stb nb1 VSS sg13_lv_nmos w=1u l=0.5u
 XMNB3 VB2 nb1 VSS VSS sg13_lv_nmos w=14.2u l=1u ng=3          $ sets M2 near 1.8 mA at tt
 XMPR2 VB2 VB2 VDD VDD sg13_lv_pmos w=5u l=0.13u               $ one 5 um finger of M2
 XCB2 VB2 VDD cap_cmim w=30u l=30u m=1                         $ 1.35 pF to VDD, the reference of M2's gate
-XMPB3 IBI nb2 VDD VDD sg13_lv_pmos w=46u l=2u ng=10           $ 50 uA into the I channel's OTA
-XMPB4 IBQ nb2 VDD VDD sg13_lv_pmos w=46u l=2u ng=10           $ 50 uA into the Q channel's OTA
+XMPB3 IBI nb2 VDD VDD sg13_lv_pmos w=9.2u l=2u ng=2            $ 10 uA into the I channel's OTA
+XMPB4 IBQ nb2 VDD VDD sg13_lv_pmos w=9.2u l=2u ng=2            $ 10 uA into the Q channel's OTA
 
 * WIRE LOADS
 XCw1 na2 VSS cparasitic c=10f

@@ -271,3 +271,62 @@ Figures from `signoff extract` and `signoff run` of each cell's own configuratio
   side. The corner is 5.00 MHz at tt and 4.09 to 6.55 MHz at the other corners (model bench), the OTA's
   differential margin rose to 87 to 99 degrees and the common-mode one to 73 to 80 degrees (ota bench,
   extracted core, `signoff sim` on the working tree).
+
+## Trim reach at the fast, hot, high-supply end
+
+At ff transistors with bcs passives, 85 C and 1.32 V the trim reached only 3.15 dB down and 3.28 dB up
+(`signoff sim` of the lna bench on the extracted core of commit 983f351, at a crossing corner added for the
+run). The same corner at 1.08 V reached 3.67 and 3.84 dB. Metering the squarer's output and M1's current
+(the drop across Rd) at codes 0, 4, 8, 12 and 15 showed the cause: the squarer held its square law within
+4% at every corner, but M1's current over the squarer's rose 15% from 1.08 to 1.32 V and fell 26% from code 0
+to code 15 at 1.32 V (12% at tt). The VB1 replica was tied as a diode through its cascode, so the cascode sat
+in triode with its drain at VB1 (0.34 to 0.53 V), while M1 runs at the LNA's cascode gate (0.84 VDD) less a
+Vgs, 0.55 to 0.66 V. The replica therefore ran at a lower Vds than M1, and the gap grew with VDD and shrank
+with the code. Bench figures are from scratch copies of the bias cell in the lna bench at that corner.
+
+- **Attempt 1: less M2 current.** M2's current rises from 2.2 to 2.8 mA between 1.08 and 1.32 V (its VB2
+  replica is a diode at a Vsd near 0.5 V while M2 sits at about VDD). Cutting it by 25% moved the reach
+  only to 3.19 and 3.34 dB. Reverted.
+- **Attempt 2: less M1 current at every code.** A 15% narrower squarer output moved the reach to 3.31 and
+  3.48 dB, short of 3.5 dB, at a cost in gain and noise everywhere. Reverted.
+- **Attempt 3: the replica held at M1's Vds.** The squarer now feeds the cascode's drain, and a long
+  low-threshold NMOS follower drives VB1 from there, so the cascode saturates and the replica's drain sits at
+  the cascode gate less a Vgs, as M1's does. The reach at that corner became 3.61 and 3.80 dB, M1's current
+  there at code 8 fell 14%, and its rise from 1.08 to 1.32 V fell from 20% to 10%. The new loop rang (an
+  impedance peak of 2.07 times its low-frequency value at code 15, ss_hot) with the old 1.35 pF at VB1 and
+  2 pF at the follower's gate. Fix: 8 pF at the follower's gate as the dominant pole, 0.3 pF at VB1 and a
+  9 uA pull-down, which leave a peak of 1.21 at most (bias_loop bench). The start-up bench's reference
+  operating point needed a hint for the new node at ss transistors with bcs passives at -40 C. With this
+  cell the reach is at least 3.62 dB at every crossing and 4.09 dB at the four corners, and the largest
+  step 0.67 dB (schematic bias cell with the extracted LNA of commit 983f351, before the second channel).
+
+## OTA at 0.6 mA for two channels
+
+The OTA was redesigned for two instances inside the power row: at most 0.6 mA each with its CMFB, start-up
+and a 10 uA reference, at most 5 nV/sqrt(Hz) at its input at 1 MHz, and a class-AB output that carries the
+zero-IF baseband current at the compression point. Figures are from the cell's own benches (`signoff sim
+signoff/ota.toml`), schematic unless marked.
+
+- **CM phase margin of 24 degrees at tt.** CMFB branches of 10 uA with a mirror ratio of 11 put the pole of
+  the load gates too low. Fix: 20 uA branches, a ratio of 5.5 and 60 kohm of degeneration (ota_tia bench).
+- **Unity-gain frequency of 186.5 MHz at ss_hot.** The 1.35 pF sense capacitors loaded each output
+  differentially in the open-loop bench (198.2 MHz at ss_hot and 190.3 MHz at ss_bcs_hot extracted). Fix:
+  0.6 pF sense capacitors and a retuned nulling resistor (ota_open bench).
+- **Differential margin of 51 degrees at ff transistors with wcs passives, -40 C, with Rz of 3.2 kohm.** The
+  zero held the TIA's loop gain near 10 dB up to about 100 MHz. Fix: Rz of 2.2 kohm (ota_tia bench).
+- **Output drive of 131 uA with a 40 um output PMOS and 10 um sink copies.** Each output had only 0.19 V to
+  either rail. Fix: a 60 um PMOS and 15 um sinks (ota_drive bench).
+- **Quiescent current of 850 uA.** The class-AB sink mirrors a 1/6 copy of the opposite output PMOS three
+  times, and the two ratios must multiply to the fixed split; a mismatched pair of ratios set the wrong
+  output current. Fix: ratios of 1/6 and 3 (ota_open bench).
+- **CM loop gain of 2.3 dB at ss_hot, output common mode 67 mV high.** Loads of L = 2 um needed 0.83 V of
+  gate drive, which left the CMFB pair in triode (40 mV of Vds). Fix: loads of L = 1.5 um, 20 to 24 dB of CM
+  loop gain (ota_tia bench at ss_hot).
+- **A second operating point.** Two variants that were dropped (a 60 um output PMOS with 1/4 copies) settled
+  with the TIA's output common mode at 0.874 V at ss_hot, ss_bcs_hot and ff at 85 C and 1.08 V. Its cause was
+  not traced. The design kept lands at VDD/2 at all ten corners of its configuration, from the operating
+  point and from both supply ramps (ota_startup bench).
+- **Drive read 178 uA or 139 uA with the same circuit.** The first figure took a 1 dB drop of the incremental
+  gain, which dips to 0.84 near 140 uA where an output PMOS cuts off. Fix: the drive is the output current
+  at 1 dB compression of the large-signal transimpedance, as for the receiver's compression point, and the
+  bench also prints the compression at 150 uA.
