@@ -1,18 +1,19 @@
-rxfe ota_open: open-loop differential gain of the OTA alone with 2 pF loads
+rxfe ota_open: open-loop differential gain and input noise of the OTA alone with 2 pF loads
 
 VDD vdd 0 {vdd}
 
 * INPUT DRIVE
-* Both inputs sit at VDD/2, the common mode that the TIA gives them, and take the test signal in antiphase.
+* Both inputs sit at VDD/2, the common mode that the TIA gives them. The test signal goes into INP alone,
+* so the noise referred to VSP is the differential input noise. The source resistors are noiseless.
 VCM cm 0 {vdd/2}
-VSP sigp cm dc 0 ac 0.5
-VSN sign cm dc 0 ac -0.5
-RSP sigp inp 200
-RSN sign inn 200
+VSP sigp cm dc 0 ac 1
+RSP sigp inp 200 noisy=0
+RSN cm inn 200 noisy=0
 
 * BIAS
-* An ideal 50 uA source from VDD stands in for the bias cell's IBOTA output, because this bench tests the OTA alone.
-IIB vdd ib 50u
+* An ideal 10 uA source from VDD stands in for the bias cell's output, because this bench tests the OTA
+* alone. It is drawn from VDD, so the supply current includes it.
+IIB vdd ib 10u
 
 * OTA AND LOADS
 * The sense inputs follow the outputs as in the receiver, so the common-mode loop is closed.
@@ -46,7 +47,7 @@ meas ac dc_gain_db find gain_db at=100
 meas ac first_stage_gain_db find first_db at=100
 meas ac gain_1meg_db find gain_db at=1e6
 
-* The nulling resistor's zero flattens the gain above about 30 MHz, so the unity crossing lies well
+* The nulling resistor's zero flattens the gain above a few tens of MHz, so the unity crossing lies well
 * above the gain-bandwidth product read at 1 MHz.
 meas ac ugf_hz when gain_db=0 fall=1
 meas ac phase_at_ugf_deg find phase_deg when gain_db=0 fall=1
@@ -54,5 +55,11 @@ let ugf_mhz = ugf_hz / 1e6
 let gbw_mhz = 10^(gain_1meg_db / 20)
 echo "ugf_mhz = $&ugf_mhz"
 echo "gbw_mhz = $&gbw_mhz"
+
+* INPUT NOISE
+noise v(outp, outn) VSP lin 1 1meg 1meg
+setplot noise1
+let input_noise = inoise_spectrum * 1e9
+echo "input_noise_nv = $&input_noise"
 .endc
 .end

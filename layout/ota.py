@@ -199,29 +199,33 @@ def label(net, channel, x):
 # From the bottom: sense and reference capacitors, output sinks, tail, input pair, common-mode amplifier,
 # PMOS row, Miller capacitors. Channels between the rows carry one Metal3 track per net.
 
-c0 = Channel(33.0, ["REF", "CMP", "CMN", "SENSE", "IB", "VSS"])
+c0 = Channel(33.0, ["REF", "CMP", "CMN", "SENSE", "IB", "VSS", "NGP", "NGN"])
 c1 = Channel(51.0, ["OUTP", "OUTN", "TAILC1", "TAILC2", "VSS", "IB"])
 c2 = Channel(68.5, ["TAIL", "VSS", "INP", "INN"])
 c3 = Channel(84.5, ["X1", "X2", "VSS", "TAILC1", "TAILC2"])
-c4 = Channel(99.5, ["SENSE", "REF", "START", "DREF", "CMFB", "X1", "X2", "OUTP", "OUTN"])
+c4 = Channel(99.0, ["SENSE", "REF", "START", "DREF", "CMFB", "X1", "X2", "OUTP", "OUTN", "NGP", "NGN"])
 c5 = Channel(122.0, ["VDD", "X1", "X2"])
 N, P = "nmos", "pmos"
 
 # SINKS
 # The finger widths are the schematic's, because the model's current per width depends on them.
 sinks = row([
-    (N, 16, 2, 2, "VSS", "TAILC1", "IB", False, False),      # XMTC1
-    (N, 160, 4, 16, "VSS", "OUTP", "IB", False, False),      # XMS1
-    (N, 160, 4, 16, "VSS", "OUTN", "IB", False, False),      # XMS2
-    (N, 16, 2, 2, "VSS", "TAILC2", "IB", False, False),      # XMTC2
+    (N, 16, 4, 2, "VSS", "TAILC1", "IB", False, False),      # XMTC1
+    (N, 5, 0.5, 1, "NGP", "VSS", "NGP", False, False),       # XM11
+    (N, 15, 0.5, 3, "VSS", "OUTP", "NGP", False, False),     # XM9
+    (N, 40, 4, 5, "VSS", "OUTP", "IB", False, False),        # XMS1
+    (N, 40, 4, 5, "VSS", "OUTN", "IB", False, False),        # XMS2
+    (N, 15, 0.5, 3, "VSS", "OUTN", "NGN", False, False),     # XM10
+    (N, 5, 0.5, 1, "NGN", "VSS", "NGN", False, False),       # XM12
+    (N, 16, 4, 2, "VSS", "TAILC2", "IB", False, False),      # XMTC2
 ], 39.5, 2.5, c0, c1)
 
 # TAIL
 # Split in halves about the reference diode, so the mirror is symmetric about the axis.
 tail = row([
-    (N, 128, 4, 16, "VSS", "TAIL", "IB", False, False),      # XMTA
-    (N, 20, 2, 2, "VSS", "IB", "IB", False, True),           # XMB
-    (N, 128, 4, 16, "VSS", "TAIL", "IB", False, False),      # XMTB
+    (N, 88, 4, 11, "VSS", "TAIL", "IB", False, False),       # XMTA
+    (N, 8, 4, 1, "VSS", "IB", "IB", False, True),            # XMB
+    (N, 88, 4, 11, "VSS", "TAIL", "IB", False, False),       # XMTB
 ], 57.0, 2.5, c1, c2)
 
 # INPUT PAIR
@@ -241,17 +245,19 @@ cmfb = row([
 ], 89.5, 3.0, c3, c4)
 
 # PMOS ROW
-# Loads and output devices mirrored about the axis, the cross-coupled pair on it. The row is shifted
-# right by the start-up pull-up at its end, so that the pairs share the input pair's axis.
+# Loads, output devices and their sixth copies mirrored about the axis, the cross-coupled pair on it.
+# The row is shifted right by the start-up pull-up at its end, so that the pairs share the input pair's axis.
 pmos = row([
-    (P, 12.4, 2, 1, "VDD", "CMFB", "CMFB", False, True),    # XMC3
-    (P, 80, 0.4, 16, "VDD", "OUTP", "X1", False, True),     # XM5
-    (P, 60, 2, 6, "VDD", "X1", "CMFB", False, True),        # XM3
-    (P, 2.5, 0.4, 1, "VDD", "X1", "X2", False, True),       # XM7
-    (P, 2.5, 0.4, 1, "VDD", "X2", "X1", False, True),       # XM8
-    (P, 60, 2, 6, "VDD", "X2", "CMFB", False, True),        # XM4
-    (P, 80, 0.4, 16, "VDD", "OUTN", "X2", False, True),     # XM6
-    (P, 12.4, 2, 1, "VDD", "DREF", "DREF", False, True),    # XMC4
+    (P, 5, 1.5, 2, "VDD", "CMFB", "CMFB", False, True),     # XMC3
+    (P, 10, 0.4, 2, "VDD", "NGN", "X1", False, True),       # XM14
+    (P, 60, 0.4, 12, "VDD", "OUTP", "X1", False, True),     # XM5
+    (P, 27.5, 1.5, 11, "VDD", "X1", "CMFB", False, True),   # XM3
+    (P, 2, 0.4, 1, "VDD", "X1", "X2", False, True),         # XM7
+    (P, 2, 0.4, 1, "VDD", "X2", "X1", False, True),         # XM8
+    (P, 27.5, 1.5, 11, "VDD", "X2", "CMFB", False, True),   # XM4
+    (P, 60, 0.4, 12, "VDD", "OUTN", "X2", False, True),     # XM6
+    (P, 10, 0.4, 2, "VDD", "NGP", "X2", False, True),       # XM13
+    (P, 5, 1.5, 2, "VDD", "DREF", "DREF", False, True),     # XMC4
     (P, 1, 2, 1, "VDD", "START", "DREF", False, True),      # XMK2
 ], 108.0, 2.5, c4, c5, center=(2.68 + 2.5) / 2)
 box("NWell", pmos[0] - 2.0, 107.0, pmos[1] + 2.0, 123.0)
@@ -264,22 +270,22 @@ tie("ntap1", pmos[0] - 1.5, pmos[1] + 1.5, c5.track["VDD"], "VDD", c5)
 # MILLER COMPENSATION
 # Each Miller capacitor's top plate meets its nulling resistor's far end on TopMetal1.
 for sign, zero, first, out in ((-1, "Z1", "X1", "OUTP"), (1, "Z2", "X2", "OUTN")):
-    capacitor(63, -70.5 if sign < 0 else 7.5, 127.5)             # XCC1, XCC2
+    capacitor(41, -48.5 if sign < 0 else 7.5, 127.5)             # XCC1, XCC2
     head = sign * 3.5
-    place("rppd", {"w": "2u", "l": "12u", "b": "0"}, head - 1.0, 126.0)    # XRZ1, XRZ2
+    place("rppd", {"w": "2u", "l": "17u", "b": "0"}, head - 1.0, 126.0)    # XRZ1, XRZ2
     square("Via1", head, 126.0 - 0.28, 0.19)
     drop(head, 126.0 - 0.28, c5, first)
-    stack(head, 126.0 + 12 + 0.28, 1, 4, zero)
-    top_plate(sign * 9.0, 138.3, head, 126.0 + 12 + 0.28)
+    stack(head, 126.0 + 17 + 0.28, 1, 4, zero)
+    top_plate(sign * 9.0, 138.3, head, 126.0 + 17 + 0.28)
     spine(out, sign * 30.0, [c1, c4], high=130.0)
     bottom_plate(sign * 30.0, 130.0, out)
     spine(first, sign * 40.0, [c3, c4, c5])
 
 # SENSE AND REFERENCE CAPACITORS
-capacitor(30, -60.0, 0.0)                                   # XCS1
-capacitor(30, 30.0, 0.0)                                    # XCS2
+capacitor(20, -60.0, 0.0)                                   # XCS1
+capacitor(20, 40.0, 0.0)                                    # XCS2
 capacitor(20, -10.0, 5.0)                                   # XCR
-for x, net, plate in ((-45.0, "CMP", 28.0), (45.0, "CMN", 28.0), (-5.0, "REF", 23.0)):
+for x, net, plate in ((-45.0, "CMP", 18.0), (45.0, "CMN", 18.0), (-5.0, "REF", 23.0)):
     top_plate(x, plate, x, c0.track[net])
     stack(x, c0.track[net], 3, 4, net)
     c0.reach(net, x)
@@ -294,7 +300,7 @@ bottom_plate(5.0, 10.0, "VSS")
 # Straight rppd bodies beside the rows; their far ends reach their tracks in lanes of their own.
 resistor(0.5, 115, -101.0, 39.0, "REF", "VDD", c0, c5, -102.0)      # XRR1
 resistor(0.5, 60, -98.0, 39.0, "CMP", "SENSE", c0, c4, -99.0)       # XRS1
-resistor(1, 77, -95.0, 54.5, "TAILC1", "TAILC2", c1, c3, -96.0)     # XRD
+resistor(0.5, 115, -95.0, 54.5, "TAILC1", "TAILC2", c1, c3, -96.0)  # XRD
 resistor(0.5, 115, 100.5, 39.0, "REF", "VSS", c0, c3, 102.0)        # XRR2
 resistor(0.5, 60, 97.5, 39.0, "CMN", "SENSE", c0, c4, 99.0)         # XRS2
 
@@ -304,6 +310,8 @@ spine("IB", -60.0, [c0, c1])
 spine("TAILC1", -86.0, [c1, c3])
 spine("TAILC2", 86.0, [c1, c3])
 spine("REF", 55.0, [c0, c4])
+spine("NGP", -22.0, [c0, c4])
+spine("NGN", 22.0, [c0, c4])
 
 # PORTS
 label("INP", c2, -20.0)
