@@ -45,11 +45,14 @@ signoff: $(VENV)/ready layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
-# TRIM TABLE FROM THE LNA BENCH AT TYPICAL
-# The bench's own rows may be missed here; make_table.py fails if the run left no log.
+# TRIM TABLE FROM THE LNA BENCH AT EVERY CORNER AND CROSSING
+# The bench's own rows may be missed here; make_table.py fails if a run left no log.
 table: $(VENV)/ready layout
-	-signoff sim signoff/rxfe.toml lna --corner tt
-	python3 trim/make_table.py build/signoff/rxfe.sim.lna/spec/lna/tt/run.log > trim/table.csv
+	-signoff sim signoff/rxfe.toml lna --out build/signoff/table-corners
+	-signoff sim signoff/crossings.toml lna --out build/signoff/table-crossings
+	python3 trim/make_table.py build/signoff/table-corners/spec/lna/*/run.log \
+		build/signoff/table-crossings/spec/lna/*/run.log > trim/table.csv.new
+	mv trim/table.csv.new trim/table.csv
 
 # ONE-OFF RECORDS
 # M1's and the cascode's saturation margins at code 15, and Re(Zin) with M2 active and with its gate grounded.

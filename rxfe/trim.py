@@ -28,6 +28,23 @@ def table_from_gains(gains_db):
     return check_table({code: gains_db[code] - gains_db[MIDDLE_CODE] for code in gains_db})
 
 
+def midpoint_table(tables):
+    """Offsets halfway between the largest and smallest offset of each code over several corners' tables.
+
+    The tt table alone left the end codes 0.78 dB off at ff with bcs passives, 85 C and 1.32 V, where every
+    step is smaller. The midpoint bounds the error at any corner by half the spread of that code's offsets.
+    """
+    tables = [check_table(dict(table)) for table in tables]
+    if len(tables) < 2:
+        raise TrimError("a midpoint table needs the tables of at least two corners")
+    return check_table({code: (max(t[code] for t in tables) + min(t[code] for t in tables)) / 2 for code in CODES})
+
+
+def table_spread(tables, offsets):
+    """Largest distance of any corner's offset from the table's, over every code."""
+    return max(abs(table[code] - offsets[code]) for table in tables for code in CODES)
+
+
 def read_table(path):
     with open(path, newline="") as handle:
         rows = [row for row in csv.DictReader(row for row in handle if not row.startswith("#"))]

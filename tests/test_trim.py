@@ -69,6 +69,25 @@ def test_table_from_gains():
     assert trim.largest_step_db(offsets) == pytest.approx(0.4)
 
 
+def test_midpoint_table_halves_the_spread():
+    steep = {code: 0.6 * (code - 8) for code in trim.CODES}
+    offsets = trim.midpoint_table([EVEN, steep])
+    assert offsets[0] == pytest.approx(-4.4)
+    assert offsets[15] == pytest.approx(3.85)
+    assert trim.table_spread([EVEN, steep], offsets) == pytest.approx(0.4)
+    # the order of the corners does not matter
+    assert trim.midpoint_table([steep, EVEN]) == offsets
+
+
+def test_midpoint_table_needs_two_whole_tables():
+    with pytest.raises(trim.TrimError):
+        trim.midpoint_table([EVEN])
+    partial = dict(EVEN)
+    del partial[15]
+    with pytest.raises(trim.TrimError):
+        trim.midpoint_table([EVEN, partial])
+
+
 def test_read_table(tmp_path):
     path = tmp_path / "table.csv"
     path.write_text("# made by a test\ncode,offset_db\n" + "".join(f"{c},{EVEN[c]}\n" for c in trim.CODES))
