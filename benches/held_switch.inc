@@ -1,12 +1,20 @@
 * ONE SWITCH HELD ON
-* The on switch's gate is held at its level in the LO's high half, so it has the resistance it has while
-* commutating. Both on would join the TIA inputs.
-.param gate_on={vdd+0.55}
-VGP vgp 0 {gate_on}
-VGN vgn 0 0
+* I+ is held at the gate level of the LO's high quarter and the other three at the low level, so each has
+* the resistance it has while commutating. The 25% LO swings an AC-coupled gate from VG - 0.3 V to
+* VG + 0.9 V, less about 2% lost in the coupling (the chain bench at tt reads 0.599 V and 1.774 V).
+.param gate_on={0.75*vdd+0.875}
+.param gate_off={0.75*vdd-0.3}
+VG0 vg0 0 {gate_on}
+VG90 vg90 0 {gate_off}
+VG180 vg180 0 {gate_off}
+VG270 vg270 0 {gate_off}
 
 * LO DRIVERS IDLE AT THEIR MEAN
-VLOP lop_emf 0 0.6
-VLON lon_emf 0 0.6
-RLOP lop_emf lop 50
-RLON lon_emf lon 50
+VLO0 lo0_emf 0 0.3
+VLO90 lo90_emf 0 0.3
+VLO180 lo180_emf 0 0.3
+VLO270 lo270_emf 0 0.3
+RLO0 lo0_emf lo0 50
+RLO90 lo90_emf lo90 50
+RLO180 lo180_emf lo180 50
+RLO270 lo270_emf lo270 50

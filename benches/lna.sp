@@ -9,25 +9,35 @@ rxfe lna: noise figure, input match and trim reach with one switch held on
 VRF emf 0 dc 0 ac 1
 RS emf rfin 50 noisy=0
 
-Xdut rfin lop lon bbp bbn bbp bbn bbp bbn swp swn ifp ifn vgp vgn d0 d1 d2 d3 vdd 0 rxfe_core
+* The Q channel's loops are closed as in the receiver.
+Xdut rfin lo0 lo90 lo180 lo270
++ bbip bbin bbip bbin bbip bbin swip swin ifip ifin
++ bbqp bbqn bbqp bbqn bbqp bbqn ifqp ifqn ifqp ifqn
++ vg0 vg90 vg180 vg270 vg d0 d1 d2 d3 vdd vdd vdd vdd vdd 0 rxfe_core
 
 * SWITCH CURRENT METERS AND LOOK-BACK DRIVE
-VMP swp ifp 0
-VMN swn ifn 0
-ILOOK 0 swp dc 0 ac 0
-CLP bbp 0 2p
-CLN bbn 0 2p
+VMP swip ifip 0
+VMN swin ifin 0
+ILOOK 0 swip dc 0 ac 0
+CLIP bbip 0 2p
+CLIN bbin 0 2p
+CLQP bbqp 0 2p
+CLQN bbqn 0 2p
 
 .control
 set noaskquit
 
 * NOISE AND MATCH AT THE CODE
 op
-let vgs_on = v(xdut.xmix.gp) - v(xdut.rf)
-let vgs_off = v(xdut.xmix.gn) - v(xdut.rf)
+let vgs_on = v(xdut.xmixi.gp) - v(xdut.rf)
+let vgs_off = vector(3)
+let vgs_off[0] = v(xdut.xmixi.gn) - v(xdut.rf)
+let vgs_off[1] = v(xdut.xmixq.gp) - v(xdut.rf)
+let vgs_off[2] = v(xdut.xmixq.gn) - v(xdut.rf)
+let vgs_off_max = vecmax(vgs_off)
 echo "switch_on_vgs_v = $&vgs_on"
-echo "switch_off_vgs_v = $&vgs_off"
-noise v(ifp) VRF lin 1 2.44e9 2.44e9 1
+echo "switch_off_vgs_v = $&vgs_off_max"
+noise v(ifip) VRF lin 1 2.44e9 2.44e9 1
 setplot noise1
 let density = inoise_spectrum
 echo "input_noise_density = $&density"
@@ -49,7 +59,7 @@ alter ILOOK acmag = 1
 foreach k 1 3 5
   let f = $k * 2.44e9
   ac lin 1 $&f $&f
-  let look = (1 - i(VMP)) / v(swp)
+  let look = (1 - i(VMP)) / v(swip)
   let g = real(look)
   let b = imag(look)
   echo "lookback_g_h$k = $&g"
@@ -58,6 +68,29 @@ end
 alter ILOOK acmag = 0
 alter VRF acmag = 1
 
+* LO HARMONICS AT THE CODE
+* The held-on switch carries the RF current and the LNA's noise at 3 and 5 times the LO frequency too,
+* which the LO's harmonics fold to baseband. The two are written out, because ngspice drops a loop
+* variable that is followed by a dot in a file name.
+ac lin 1 7.32e9 7.32e9
+let transfer = 2 * abs(i(VMP))
+let per_current = abs(v(ifip) / i(VMP))
+echo "transfer_h3 = $&transfer"
+echo "ifp_per_switch_current_h3 = $&per_current"
+noise v(ifip) VRF lin 1 7.32e9 7.32e9 1
+let density = inoise_spectrum
+echo "input_noise_density_h3 = $&density"
+print all > noise_summary_h3.txt
+ac lin 1 12.2e9 12.2e9
+let transfer = 2 * abs(i(VMP))
+let per_current = abs(v(ifip) / i(VMP))
+echo "transfer_h5 = $&transfer"
+echo "ifp_per_switch_current_h5 = $&per_current"
+noise v(ifip) VRF lin 1 12.2e9 12.2e9 1
+let density = inoise_spectrum
+echo "input_noise_density_h5 = $&density"
+print all > noise_summary_h5.txt
+
 * GAIN, SWITCH CURRENT AND NOISE AT EVERY CODE
 * The matched input is half the source EMF, so the switch current per volt there is twice i(VMP).
 * A one-point noise run leaves its spectrum as the current plot.
@@ -65,11 +98,11 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $c
   reset
   ac lin 1 2.44e9 2.44e9
-  let gain = db(v(ifp))
+  let gain = db(v(ifip))
   let transfer = 2 * abs(i(VMP))
   echo "gain_code_$c = $&gain"
   echo "transfer_code_$c = $&transfer"
-  noise v(ifp) VRF lin 1 2.44e9 2.44e9 1
+  noise v(ifip) VRF lin 1 2.44e9 2.44e9 1
   let density = inoise_spectrum
   echo "input_noise_density_code_$c = $&density"
   print all > noise_summary_code$c

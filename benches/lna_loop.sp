@@ -8,9 +8,14 @@ rxfe lna loop: loop gain of the noise feedback at M2's gate, one switch held on
 .include benches/held_switch.inc
 RS rfin 0 50
 
-Xdut rfin lop lon bbp bbn bbp bbn bbp bbn ifp ifn ifp ifn vgp vgn d0 d1 d2 d3 vdd 0 rxfe_core
-CLP bbp 0 2p
-CLN bbn 0 2p
+Xdut rfin lo0 lo90 lo180 lo270
++ bbip bbin bbip bbin bbip bbin ifip ifin ifip ifin
++ bbqp bbqn bbqp bbqn bbqp bbqn ifqp ifqn ifqp ifqn
++ vg0 vg90 vg180 vg270 vg d0 d1 d2 d3 vdd vdd vdd vdd vdd 0 rxfe_core
+CLIP bbip 0 2p
+CLIN bbin 0 2p
+CLQP bbqp 0 2p
+CLQN bbqn 0 2p
 
 .control
 set noaskquit

@@ -1,6 +1,6 @@
 import os
 
-from rxfe import lna
+from rxfe import lna, noise
 
 folder = os.environ["SIGNOFF_DIR"]
 with open(os.path.join(folder, "run.log")) as log:
@@ -24,3 +24,17 @@ with open(os.path.join(folder, "cells.spice")) as cells:
     devices = lna.lna_devices(cells.read())
 for group, share in lna.noise_shares(contributions, devices).items():
     print(f"noise_share_{group} = {share:.4g}")
+
+# NOISE FOLDED FROM THE LO HARMONICS
+harmonic_summaries = {}
+for harmonic in lna.FOLDED_HARMONICS:
+    with open(os.path.join(folder, f"noise_summary_h{harmonic}.txt")) as summary:
+        harmonic_summaries[harmonic] = summary.read()
+for name, value in lna.folding(text, harmonic_summaries, lna.MIDDLE_CODE).items():
+    print(f"{name} = {value:.6g}")
+
+# The I pair's share of the noise current that folds, the held-on switch's channel noise mostly
+for harmonic, summary in harmonic_summaries.items():
+    contributions, total = noise.read_summary(summary)
+    outside = noise.share_outside(contributions, total, lna.BASEBAND_CELLS)
+    print(f"folded_share_switch_i_h{harmonic} = {lna.noise_shares(summary, devices)['switch_i'] / outside:.4g}")

@@ -8,6 +8,8 @@ offsets = trim.read_table(blocks_here.root / "trim" / "table.csv")
 # code brings within 0.5 dB of the target is printed as out of the window with its reading.
 middle, found, reading_db = blocks.model_at_middle_code(blocks_here)
 print(f"reading_db = {reading_db:.4f}")
+for name, value in blocks.table_errors(found, offsets).items():
+    print(f"{name} = {value:.4f}")
 try:
     code, predicted_db = trim.select_code(reading_db, offsets)
 except trim.TrimError as error:

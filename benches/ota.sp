@@ -15,9 +15,15 @@ VTN bbn outn dc 0 ac 0
 ITP 0 outp dc 0 ac 0
 ITN 0 outn dc 0 ac 0
 
-Xdut rfin lop lon outp outn bbp bbn bbp bbn ifp ifn ifp ifn vgp vgn d0 d1 d2 d3 vdd 0 rxfe_core
+* The I channel's loops are probed, and the Q channel's are closed as in the receiver.
+Xdut rfin lo0 lo90 lo180 lo270
++ outp outn bbp bbn bbp bbn ifip ifin ifip ifin
++ bbqp bbqn bbqp bbqn bbqp bbqn ifqp ifqn ifqp ifqn
++ vg0 vg90 vg180 vg270 vg d0 d1 d2 d3 vdd vdd vdd vdd vdd 0 rxfe_core
 CLP bbp 0 2p
 CLN bbn 0 2p
+CLQP bbqp 0 2p
+CLQN bbqn 0 2p
 
 .control
 set noaskquit

@@ -1,24 +1,40 @@
 from concurrent.futures import ThreadPoolExecutor
 
 from rxfe import chain, spice
-from rxfe.compression import input_p1db
+from rxfe.compression import first_to_compress, input_p1db, stage_drops_db
 
 # The lowest level gives the small-signal gain; the others bracket the knee that the first cut showed.
 LEVELS_DBM = (-50, -30, -25, -20)
+STAGE_NAMES = {"lna": "the LNA's RF current into the switches", "tia": "the switches and the TIA"}
 
 root, folder, header, netlist = spice.command_environment()
 
 
-def gain_at(level):
+def run_level(level):
     deck = spice.deck_from_bench(root / "benches" / "chain.sp", root, header, netlist, {"prf_dbm": level})
-    return chain.gain_db(spice.run(deck, folder / f"level{-level}", f"level{-level}"))
+    text = spice.run(deck, folder / f"level{-level}", f"level{-level}")
+    return chain.gain_db(text), chain.stage_figures(text)
 
 
 # LEVELS SIDE BY SIDE
 # Each level is one ngspice run of one thread in a folder of its own.
 with ThreadPoolExecutor(max_workers=len(LEVELS_DBM)) as pool:
-    gains = list(pool.map(gain_at, LEVELS_DBM))
+    results = list(pool.map(run_level, LEVELS_DBM))
 
-for level, gain in zip(LEVELS_DBM, gains):
-    print(f"gain_at_minus{-level}_dbm_db = {gain:.4f}")
+gains = [gain for gain, _ in results]
+stages = [figures for _, figures in results]
+drops = [stage_drops_db(stages[0], figures) for figures in stages]
+
+# GAIN AND EACH STAGE AT EVERY LEVEL
+for level, gain, figures, change in zip(LEVELS_DBM, gains, stages, drops):
+    tag = f"minus{-level}_dbm"
+    print(f"gain_at_{tag}_db = {gain:.4f}")
+    print(f"lna_change_at_{tag}_db = {change['lna']:.4f}")
+    print(f"tia_change_at_{tag}_db = {change['tia']:.4f}")
+    print(f"rf_current_at_{tag}_ma = {figures['rf_current_ma']:.5g}")
+    print(f"ota_output_at_{tag}_ua = {figures['ota_output_ua_max']:.5g}")
+    print(f"output_headroom_at_{tag}_v = {figures['output_headroom_v']:.4f}")
+
 print(f"ip1db_dbm = {input_p1db(LEVELS_DBM, gains):.3f}")
+stage, level = first_to_compress(LEVELS_DBM, drops)
+print(f"first to compress, at {level} dBm: {STAGE_NAMES[stage]}")

@@ -1,10 +1,12 @@
 .subckt tia_fb INP INN OUTP OUTN VSS
 
 * FEEDBACK
-XRF1 OUTP INN VSS rppd w=2u l=15.82u b=0                 ; 2.07 kohm sets 33 dB at the middle code
-XRF2 OUTN INP VSS rppd w=2u l=15.82u b=0
-XCF1 OUTP INN cap_cmim w=66u l=66u m=1                   ; 6.5 pF: 5 MHz with the OTA's own pole at the noise
-XCF2 OUTN INP cap_cmim w=66u l=66u m=1                   ; gain of the translated source, not Rf alone (10 MHz)
+XRF1 OUTP INN VSS rppd w=2u l=24.6u b=0                  ; 3.16 kohm sets 33 dB at the middle code with the 25% LO
+XRF2 OUTN INP VSS rppd w=2u l=24.6u b=0
+XCF1A OUTP INN cap_cmim w=52.3u l=52.3u m=1              ; 8.2 pF in two units, each under the kit's 8 pF:
+XCF1B OUTP INN cap_cmim w=52.3u l=52.3u m=1              ; 5 MHz with the OTA's own pole at the noise gain
+XCF2A OUTN INP cap_cmim w=52.3u l=52.3u m=1              ; of the 1.15 kohm source, not Rf alone (6.1 MHz)
+XCF2B OUTN INP cap_cmim w=52.3u l=52.3u m=1
 
 * RF RETURN
 XCI1 INP VSS cap_cmim w=63u l=63u m=1                    ; 6 pF, 11 ohm at 2.44 GHz

@@ -5,7 +5,8 @@ from rxfe import lna, model, noise, spice, trim
 from rxfe.logs import read_figures
 
 HARMONICS = (1, 3, 5)
-BASEBAND_FIGURES = ("transimpedance_ohm", "transimpedance_1mhz_ohm", "corner_hz", "output_noise_1mhz")
+BASEBAND_FIGURES = ("transimpedance_ohm", "transimpedance_1mhz_ohm", "corner_hz", "output_noise_1mhz", "noise_gain",
+                    "noise_gain_1mhz")
 BASEBAND_GROUPS = {"ota": "xota.", "rf": "xfb.", "bias": "xbias."}
 
 
@@ -32,6 +33,13 @@ class Parameters:
     corner_hz: float
     baseband_noise: float  # differential output, V/sqrt(Hz) at 1 MHz
     baseband_shares: dict
+    noise_gain: float  # 1 + 2 Rf / Rsrc at DC
+    noise_gain_1mhz: float
+
+    @property
+    def ota_input_noise(self):
+        """The OTA's differential input-referred density at 1 MHz, V/sqrt(Hz)."""
+        return self.baseband_noise * self.baseband_shares["ota"] ** 0.5 / self.noise_gain_1mhz
 
     def gain(self, code, at_1mhz=False):
         transimpedance = self.transimpedance_1mhz_ohm if at_1mhz else self.transimpedance_ohm
@@ -40,10 +48,19 @@ class Parameters:
     def gain_db(self, code):
         return float(model.db(self.gain(code)))
 
-    def dsb_factor(self, code, lna_nf_db):
-        """DSB noise factor at 1 MHz after trim to `code`, F_LNA taken at that code."""
+    def baseband_factor(self, code):
+        """The baseband share of the noise factor at 1 MHz after trim to `code`."""
+        return float(model.baseband_noise_factor(self.baseband_noise, self.gain(code, at_1mhz=True)))
+
+    def dsb_factor(self, code, lna_nf_db, folded_factor):
+        """DSB noise factor at 1 MHz after trim to `code`, F_LNA and the folded term taken at that code."""
         lna_factor = 10.0 ** (lna_nf_db / 10.0)
-        return float(model.dsb_noise_factor(lna_factor, self.baseband_noise, self.gain(code, at_1mhz=True)))
+        return float(model.dsb_noise_factor(lna_factor, folded_factor, self.baseband_noise,
+                                            self.gain(code, at_1mhz=True)))
+
+    def table_error_db(self, code, offsets):
+        """The table's offset for `code` minus the model's own gain step from the middle code at this corner."""
+        return offsets[code] - (self.gain_db(code) - self.gain_db(trim.MIDDLE_CODE))
 
 
 def baseband_shares(summary):
@@ -63,7 +80,7 @@ def parameters(lna_text, baseband_text, baseband_summary, source_ohm):
     figures = read_figures(baseband_text, BASEBAND_FIGURES)
     return Parameters(transfers(lna_text), source_ohm, figures["transimpedance_ohm"],
                       figures["transimpedance_1mhz_ohm"], figures["corner_hz"], figures["output_noise_1mhz"],
-                      baseband_shares(baseband_summary))
+                      baseband_shares(baseband_summary), figures["noise_gain"], figures["noise_gain_1mhz"])
 
 
 @dataclass
@@ -74,6 +91,9 @@ class Run:
     @property
     def summary(self):
         return (self.folder / "noise_summary.txt").read_text()
+
+    def harmonic_summaries(self):
+        return {k: (self.folder / f"noise_summary_h{k}.txt").read_text() for k in lna.FOLDED_HARMONICS}
 
 
 class Blocks:
@@ -104,22 +124,37 @@ def model_at_middle_code(blocks):
     return middle, found, found.gain_db(trim.MIDDLE_CODE)
 
 
+TABLE_END_CODES = (0, 15)
+
+
+def table_errors(found, offsets):
+    """The trim table's error at the end codes at this corner, against the model's own steps."""
+    return {f"table_error_code{c}_db": found.table_error_db(c, offsets) for c in TABLE_END_CODES}
+
+
 def model_figures(found, code, selected):
     """The model's figures at the selected code, and what explains them."""
     lna_nf_db = lna.lna_noise_figure_db(selected.text, selected.summary)
-    dsb = found.dsb_factor(code, lna_nf_db)
+    folding = lna.folding(selected.text, selected.harmonic_summaries(), code)
+    folded = folding["folded_noise_factor"]
+    dsb = found.dsb_factor(code, lna_nf_db, folded)
     figures = {
         "model_gain_db": found.gain_db(code),
         "lna_nf_db": lna_nf_db,
         "dsb_nf_db": float(model.noise_figure_db(dsb)),
         "ssb_nf_db": float(model.noise_figure_db(model.ssb_noise_factor(dsb))),
+        "dsb_nf_unfolded_db": float(model.noise_figure_db(dsb - folded)),
+        "baseband_noise_factor": found.baseband_factor(code),
         "source_ohm": found.source_ohm,
         "transimpedance_ohm": found.transimpedance_ohm,
         "baseband_corner_mhz": found.corner_hz / 1e6,
         "baseband_noise_nv": found.baseband_noise * 1e9,
-        "ota_noise_gain": 1.0 + 2.0 * found.transimpedance_ohm / found.source_ohm,
+        "ota_noise_gain": found.noise_gain,
+        "ota_noise_gain_1mhz": found.noise_gain_1mhz,
+        "ota_input_noise_1mhz_nv": found.ota_input_noise * 1e9,
         "s11_max_db": read_figures(selected.text, ["s11_max_db"])["s11_max_db"],
     }
+    figures.update(folding)
     figures.update({f"baseband_share_{group}": share for group, share in found.baseband_shares.items()})
     figures.update({f"model_gain_code_{c}_db": found.gain_db(c) for c in trim.CODES})
     return figures

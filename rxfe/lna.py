@@ -1,14 +1,14 @@
 import re
 
-from rxfe import noise
+from rxfe import model, noise
 from rxfe.logs import read_figures
 from rxfe.trim import CODES, MIDDLE_CODE
 
 SOURCE_OHM = 50.0
 
-# The OTA and its feedback network are left out: their own RF noise at the IF node does not reach
-# baseband, where the baseband estimate counts them. The switch belongs to the LNA figure.
-BASEBAND_CELLS = (".xota.", ".xfb.")
+# The OTAs and their feedback networks are left out: their own RF noise at the IF node does not reach
+# baseband, where the baseband estimate counts them. The switches belong to the LNA figure.
+BASEBAND_CELLS = (".xotai.", ".xotaq.", ".xfbi.", ".xfbq.")
 
 
 def gains_by_code(text):
@@ -46,9 +46,10 @@ def figures(text, summary):
 
 # NOISE SHARES
 # Each group is matched against the device paths in the noise summary; the rest is what none of them takes.
-# The switch group is the whole switch pair cell, its gate-bias resistors included.
+# Each switch group is a whole pair cell, its gate-bias resistors included. The I pair holds the
+# switch that is on.
 SCHEMATIC_DEVICES = {"m1": ["xm1"], "cascode": ["xm3"], "m2": ["xm2"], "rd": ["xrd"]}
-CELL_GROUPS = {"switch": ".xmix.", "lg_loss": ".xlg.", "ls_loss": ".xls."}
+CELL_GROUPS = {"switch_i": ".xmixi.", "switch_q": ".xmixq.", "lg_loss": ".xlg.", "ls_loss": ".xls."}
 
 # An extracted LNA names its devices anew, so they are told apart by their model and gate net.
 LNA_TRANSISTORS = {"m1": ("sg13_lv_nmos", "gate"), "cascode": ("sg13_lv_nmos", "casc"), "m2": ("sg13_lv_pmos", "sense")}
@@ -141,3 +142,51 @@ def feedback_factors(figures):
         "m1_gain": m1 / source,
     }
     return factors
+
+
+# LO HARMONICS
+# The lna bench meters the held-on switch at 3 and 5 times the LO frequency, at the code that it starts at.
+FOLDED_HARMONICS = (3, 5)
+
+
+def switch_noise_current(text, summary, harmonic):
+    """Noise current into the held-on switch at k fLO (A/sqrt(Hz)) from the devices outside the baseband cells.
+
+    The IF node's output noise is referred through the IF voltage per switch current. The same total comes
+    from the input-referred density through the switch current per EMF volt, half the transfer; the two must
+    agree within 1%, or the bench's figures are not trusted.
+    """
+    names = [f"transfer_h{harmonic}", f"ifp_per_switch_current_h{harmonic}", f"input_noise_density_h{harmonic}"]
+    figures = read_figures(text, names)
+    transfer, per_current, density = (figures[name] for name in names)
+    contributions, total = noise.read_summary(summary)
+    if not (per_current > 0 and transfer > 0):
+        raise ValueError(f"harmonic {harmonic}: the switch's transfer and IF voltage per current must be positive")
+
+    from_output = total / per_current
+    from_input = density * transfer / 2.0
+    if abs(from_output / from_input - 1.0) > 0.01:
+        raise ValueError(f"harmonic {harmonic}: switch noise current {from_output:.4g} from the output and "
+                         f"{from_input:.4g} from the input disagree")
+    share = noise.share_outside(contributions, total, BASEBAND_CELLS)
+    return from_output * share**0.5
+
+
+def folding(text, summaries, code):
+    """The LNA's noise folded from the odd LO harmonics, for a run that starts at `code`.
+
+    `summaries` holds the noise summary at each harmonic ({3: text, 5: text}). Returns the folded term of the
+    noise factor and, at each harmonic, the device and source noise currents into the switch and the transfer.
+    Most of what folds is the held-on switch's channel noise, which the held bench counts at full weight.
+    Harmonics above the fifth are left out; at the fifth's noise current they would add twice its term.
+    """
+    fundamental = read_figures(text, [f"transfer_code_{code}"])[f"transfer_code_{code}"]
+    transfers = {k: read_figures(text, [f"transfer_h{k}"])[f"transfer_h{k}"] for k in FOLDED_HARMONICS}
+    currents = {k: switch_noise_current(text, summaries[k], k) for k in FOLDED_HARMONICS}
+    result = {"folded_noise_factor": float(model.folded_noise_factor(currents, transfers, fundamental))}
+    for k in FOLDED_HARMONICS:
+        result[f"switch_noise_current_h{k}"] = currents[k]
+        result[f"source_noise_current_h{k}"] = float(model.source_noise_current(transfers[k]))
+        result[f"transfer_ratio_h{k}"] = transfers[k] / fundamental
+    result["source_noise_current_h1"] = float(model.source_noise_current(fundamental))
+    return result

@@ -1,6 +1,6 @@
 from rxfe.logs import read_figures
 
-QUANTITIES = ("core_a", "core_b", "core_c", "m1", "lna_source", "output_cm")
+QUANTITIES = ("core_a", "core_b", "core_c", "m1", "lna_source", "output_cm_i", "output_cm_q")
 RAMPS = ("fast", "slow")
 
 

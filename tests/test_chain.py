@@ -1,70 +1,143 @@
 import math
+from pathlib import Path
 
 import pytest
 
 from rxfe import chain
 from rxfe.logs import ReadingError
 
+CASES = Path(__file__).parent / "cases"
 
-def run_log(amplitude=0.0447, phi=25.0, offset=0.012, stress=None, early_amplitude=None):
-    lines = ["input_amplitude_v           =  1.000000e-03"]
-    lines += [f"power_mw_{theta} = {power:.4f}" for theta, power in zip(chain.PHASES, (3.9, 4.0, 4.2))]
-    early_amplitude = amplitude if early_amplitude is None else early_amplitude
-    for theta in chain.PHASES:
-        value = offset + amplitude * math.cos(math.radians(theta - phi))
-        lines.append(f"bb_{theta}                =  {value:.9e} from=  1.918e-07 to=  2.000e-07")
-        early = 0.8 * offset + early_amplitude * math.cos(math.radians(theta - phi))
-        lines.append(f"bb_early_{theta}          =  {early:.9e} from=  1.418e-07 to=  1.500e-07")
-    stress = stress or {}
-    for kind in ("vgs", "vgd"):
-        for switch in chain.SWITCH_NODES:
-            for theta in chain.PHASES:
-                name = f"{kind}_{switch}_{theta}"
-                lines.append(f"{name} = {stress.get(name, 1.1):.4e} at= 1e-9")
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def with_value(text, name, value):
+    """The log with the figure `name` printed as `value`, keeping the rest of its line."""
+    lines = []
+    for line in text.splitlines():
+        if line.split("=")[0].strip() == name:
+            rest = line.split("=", 1)[1].split()
+            line = f"{name} = {value} " + " ".join(rest[1:])
+        lines.append(line)
     return "\n".join(lines) + "\n"
 
 
-def test_gain_known_answer():
-    assert chain.gain_db(run_log()) == pytest.approx(33.006, abs=1e-3)
-    assert chain.gain_db(run_log(amplitude=0.0224)) == pytest.approx(27.005, abs=1e-3)
+def swapped_channels(text):
+    return text.replace("bbi_", "bbx_").replace("bbq_", "bbi_").replace("bbx_", "bbq_")
 
 
-def test_largest_stress_in_either_order():
-    high_p = run_log(stress={"vgs_p_120": 1.52, "vgs_n_240": 1.31})
-    high_n = run_log(stress={"vgs_p_120": 1.31, "vgs_n_240": 1.52})
-    assert chain.largest(high_p, "vgs") == pytest.approx(1.52)
-    assert chain.largest(high_n, "vgs") == pytest.approx(1.52)
-    assert chain.largest(high_n, "vgd") == pytest.approx(1.1)
+# I/Q PAIR
+# The case holds I at 44.7 mV and 25 degrees, Q 0.2 dB larger at -63 degrees, over a 1 mV input.
+
+def test_known_pair():
+    figures = chain.figures(case("chain_iq.log"))
+    assert figures["gain_db"] == pytest.approx(33.006, abs=1e-3)
+    assert figures["q_gain_db"] == pytest.approx(33.206, abs=1e-3)
+    assert figures["iq_gain_error_db"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["iq_phase_error_deg"] == pytest.approx(-2.0, abs=1e-6)
+    assert figures["image_rejection_db"] == pytest.approx(33.593, abs=1e-3)
+    assert figures["i_phase_deg"] == pytest.approx(25.0, abs=1e-6)
+
+
+def test_swapped_pair():
+    figures = chain.figures(swapped_channels(case("chain_iq.log")))
+    assert figures["gain_db"] == pytest.approx(33.206, abs=1e-3)
+    assert figures["iq_gain_error_db"] == pytest.approx(-0.2, abs=1e-6)
+    assert figures["iq_phase_error_deg"] == pytest.approx(-178.0, abs=1e-6)
+    assert figures["image_rejection_db"] == pytest.approx(-33.593, abs=1e-3)
+
+
+def test_gain_reads_the_i_channel():
+    text = case("chain_iq.log")
+    assert chain.gain_db(text) == pytest.approx(33.006, abs=1e-3)
+    assert chain.gain_db(text, "bbq") == pytest.approx(33.206, abs=1e-3)
+
+
+def test_garbled_log_fails():
+    with pytest.raises(ReadingError):
+        chain.figures(case("chain_garbled.log"))
 
 
 def test_missing_phase_fails():
-    text = "\n".join(line for line in run_log().splitlines() if not line.startswith("bb_240"))
+    text = "".join(line + "\n" for line in case("chain_iq.log").splitlines() if not line.startswith("bbq_240"))
+    with pytest.raises(ReadingError):
+        chain.figures(text)
+    text = "".join(line + "\n" for line in case("chain_iq.log").splitlines() if not line.startswith("bbi_0"))
     with pytest.raises(ReadingError):
         chain.gain_db(text)
 
 
-def test_garbled_phase_fails():
-    text = run_log().replace("bb_120                =  ", "bb_120 = x")
+# SUPPLY AND STRESS
+
+def test_power_and_currents_are_the_means_of_the_runs():
+    figures = chain.figures(case("chain_iq.log"))
+    assert figures["power_mw"] == pytest.approx(5.55, abs=1e-6)
+    assert figures["lna_ma"] == pytest.approx(3.253, abs=1e-6)
+    assert figures["ota_q_ma"] == pytest.approx(0.603, abs=1e-6)
+    assert figures["gatebias_ma"] == pytest.approx(0.013, abs=1e-6)
+
+
+def test_largest_stress_in_either_order():
+    text = case("chain_iq.log")
+    high_i = with_value(with_value(text, "vgs_ip_120", 1.52), "vgs_qn_240", 1.31)
+    high_q = with_value(with_value(text, "vgs_ip_120", 1.31), "vgs_qn_240", 1.52)
+    assert chain.largest(high_i, "vgs") == pytest.approx(1.52)
+    assert chain.largest(high_q, "vgs") == pytest.approx(1.52)
+    assert chain.largest(high_q, "vgd") == pytest.approx(1.21)
+
+
+def test_missing_switch_fails():
+    text = "".join(line + "\n" for line in case("chain_iq.log").splitlines() if not line.startswith("vgd_qp_0"))
     with pytest.raises(ReadingError):
-        chain.figures(text)
+        chain.largest(text, "vgd")
 
 
-def test_power_is_the_mean_of_the_runs():
-    assert chain.power_mw(run_log()) == pytest.approx(4.0333, abs=1e-4)
+def test_stage_figures_known_answer():
+    figures = chain.stage_figures(case("chain_iq.log"))
+    assert figures["rf_current_ma"] == pytest.approx(0.033, rel=1e-6)
+    assert figures["rf_transfer_s"] == pytest.approx(0.033, rel=1e-6)
+    assert figures["baseband_per_rf_ohm"] == pytest.approx(0.0447 / 33e-6, rel=1e-6)
+    assert figures["ota_output_ua_max"] == pytest.approx(151.0, rel=1e-6)
+    assert figures["output_headroom_v"] == pytest.approx(0.22, abs=1e-9)
 
 
-def test_settling_known_answer_either_way():
-    rising = run_log(early_amplitude=0.0447 * 0.9772)
-    falling = run_log(early_amplitude=0.0447 / 0.9772)
-    assert chain.settling_db(rising) == pytest.approx(0.2002, abs=2e-3)
-    assert chain.settling_db(falling) == pytest.approx(0.2002, abs=2e-3)
-    assert chain.settling_db(run_log()) == pytest.approx(0.0, abs=1e-9)
+def test_headroom_against_either_rail():
+    text = case("chain_iq.log")
+    assert chain.stage_figures(with_value(text, "out_min_ip_0", 0.15))["output_headroom_v"] == pytest.approx(0.15)
+    assert chain.stage_figures(with_value(text, "out_max_qp_240", 1.1))["output_headroom_v"] == pytest.approx(0.1)
+    assert chain.stage_figures(with_value(text, "supply_v", 1.08))["output_headroom_v"] == pytest.approx(0.1)
 
 
-def test_missing_early_window_fails():
-    text = "\n".join(line for line in run_log().splitlines() if not line.startswith("bb_early_120"))
+def test_stage_figures_need_every_output():
+    text = "".join(line + "\n" for line in case("chain_iq.log").splitlines() if not line.startswith("ota_out_qn_240"))
     with pytest.raises(ReadingError):
-        chain.settling_db(text)
+        chain.stage_figures(text)
+
+
+# SETTLING
+
+def test_settling_known_answer():
+    assert chain.settling_db(case("chain_iq.log")) == pytest.approx(0.00434, abs=2e-5)
+
+
+def test_settling_takes_the_worse_channel_either_way():
+    text = case("chain_iq.log")
+    early = {name: line for line in text.splitlines() for name in [line.split("=")[0].strip()]}
+
+    def scaled(text, channel, factor):
+        for theta in chain.PHASES:
+            name = f"bb{channel}_early_{theta}"
+            value = float(early[name].split("=")[1].split()[0])
+            offset = 0.012 if channel == "i" else -0.007
+            text = with_value(text, name, f"{offset + (value - offset) * factor:.9e}")
+        return text
+
+    slow_i = scaled(text, "i", 0.9772)
+    slow_q = scaled(text, "q", 0.9772)
+    assert chain.settling_db(slow_i) == pytest.approx(0.2045, abs=2e-3)
+    assert chain.settling_db(slow_q) == pytest.approx(0.2045, abs=2e-3)
 
 
 def commutation_log(rf=33.1e-6, factor=0.652, transimpedance=2070.0, phi=40.0, injected=0.0402):

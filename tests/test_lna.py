@@ -1,5 +1,6 @@
 import cmath
 import math
+from pathlib import Path
 
 import pytest
 
@@ -16,8 +17,8 @@ def summary(baseband_share=0.0):
         "onoise_spectrum = 1.0",
         f"onoise_n.xdut.xlna.xm1.nsg13_lv_nmos = {lna_part}",
         f"onoise_n.xdut.xlna.xm1.nsg13_lv_nmos_idid = {lna_part * 0.9}",
-        f"onoise_n.xdut.xota.xm1.nsg13_lv_nmos = {ota}",
-        f"onoise_n.xdut.xota.xm1.nsg13_lv_nmos_igig = {ota * 0.5}",
+        f"onoise_n.xdut.xotai.xm1.nsg13_lv_nmos = {ota}",
+        f"onoise_n.xdut.xotai.xm1.nsg13_lv_nmos_igig = {ota * 0.5}",
     ]) + "\n"
 
 
@@ -86,14 +87,16 @@ def test_top_code_figures():
 
 
 def grouped_summary():
-    """Output noise of 1 V/sqrt(Hz): M1 0.4, cascode 0.1, switch 0.2 (two units), Lg 0.15, OTA the rest."""
+    """Output noise of 1 V/sqrt(Hz): M1 0.4, cascode 0.1, I pair 0.2 (two units), Q pair 0.05, Lg 0.15,
+    OTA the rest."""
     parts = {
         "n.xdut.xlna.xm1.nsg13_lv_nmos": 0.4,
         "n.xdut.xlna.xm3.nsg13_lv_nmos": 0.1,
-        "n.xdut.xmix.xma1.nsg13_lv_nmos": 0.1,
-        "n.xdut.xmix.x3.nsg13_lv_nmos": 0.1,
+        "n.xdut.xmixi.xma1.nsg13_lv_nmos": 0.1,
+        "n.xdut.xmixi.x3.nsg13_lv_nmos": 0.1,
+        "n.xdut.xmixq.xma1.nsg13_lv_nmos": 0.05,
         "r.xdut.xlg.r1": 0.15,
-        "n.xdut.xota.xm1a.nsg13_lv_nmos": 0.15,
+        "n.xdut.xotai.xm1a.nsg13_lv_nmos": 0.1,
     }
     lines = ["onoise_spectrum = 1.0"] + [f"onoise_{name} = {value**0.5}" for name, value in parts.items()]
     lines.append("onoise_n.xdut.xlna.xm1.nsg13_lv_nmos_idid = 0.5")
@@ -105,10 +108,11 @@ def test_noise_shares_known_answer():
     shares = lna.noise_shares(grouped_summary())
     assert shares["m1"] == pytest.approx(0.4)
     assert shares["cascode"] == pytest.approx(0.1)
-    assert shares["switch"] == pytest.approx(0.2)
+    assert shares["switch_i"] == pytest.approx(0.2)
+    assert shares["switch_q"] == pytest.approx(0.05)
     assert shares["lg_loss"] == pytest.approx(0.15)
     assert shares["m2"] == 0.0 and shares["rd"] == 0.0 and shares["ls_loss"] == 0.0
-    assert shares["rest"] == pytest.approx(0.15)
+    assert shares["rest"] == pytest.approx(0.1)
     assert sum(shares.values()) == pytest.approx(1.0)
 
 
@@ -215,3 +219,66 @@ def test_lna_devices_missing_role_fails():
         lna.lna_devices(SCHEMATIC_LNA.replace("XM2 SRC SENSE", "XM2 SRC OTHER"))
     with pytest.raises(ValueError, match="no subcircuit"):
         lna.lna_devices(".subckt mixer A\n.ends\n")
+
+
+# NOISE FOLDED FROM THE LO HARMONICS
+# The case's device noise into the switch is 3 and 5/sqrt(2) times the source's own at fLO, at 3 and 5 fLO,
+# and the source passes 3 fLO like fLO and 5 fLO at a tenth: F_fold = 1 + 1/9 + 0.5 + 0.01/25. At 3 fLO the
+# OTA makes half the output noise power, which the folding leaves out.
+HARMONICS_CASE = Path(__file__).parent / "cases" / "lna_harmonics"
+SOURCE_CURRENT_H1 = 8.94861e-10 * 0.0336 / 2
+
+
+def harmonics_case():
+    text = (HARMONICS_CASE / "run.log").read_text()
+    summaries = {k: (HARMONICS_CASE / f"noise_summary_h{k}.txt").read_text() for k in (3, 5)}
+    return text, summaries
+
+
+def test_folding_known_answer():
+    text, summaries = harmonics_case()
+    result = lna.folding(text, summaries, 8)
+    assert result["folded_noise_factor"] == pytest.approx(1 + 1 / 9 + 0.5 + 0.0004, rel=1e-5)
+    assert result["switch_noise_current_h3"] == pytest.approx(3 * SOURCE_CURRENT_H1, rel=1e-5)
+    assert result["switch_noise_current_h5"] == pytest.approx(5 * 0.5**0.5 * SOURCE_CURRENT_H1, rel=1e-5)
+    assert result["source_noise_current_h1"] == pytest.approx(SOURCE_CURRENT_H1, rel=1e-5)
+    assert result["source_noise_current_h5"] == pytest.approx(0.1 * SOURCE_CURRENT_H1, rel=1e-5)
+    assert result["transfer_ratio_h5"] == pytest.approx(0.1)
+
+
+def test_switch_noise_current_leaves_the_ota_out():
+    text, summaries = harmonics_case()
+    total = 2**0.5 * 3 * SOURCE_CURRENT_H1
+    assert lna.switch_noise_current(text, summaries[3], 3) == pytest.approx(total / 2**0.5, rel=1e-5)
+
+
+def test_folding_needs_the_code_that_the_run_starts_at():
+    text, summaries = harmonics_case()
+    with pytest.raises(ReadingError):
+        lna.folding(text, summaries, 9)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("transfer_h5 = 0.00336", "transfer_h5 = "),
+    ("ifp_per_switch_current_h3 = 2", "ifp_per_switch_current_h3 = nan"),
+    ("input_noise_density_h3", "input_noise_density_h7"),
+])
+def test_folding_with_a_garbled_figure_fails(old, new):
+    text, summaries = harmonics_case()
+    with pytest.raises(ReadingError):
+        lna.folding(text.replace(old, new), summaries, 8)
+
+
+def test_folding_with_a_transfer_off_by_two_fails():
+    # Input- and output-referred noise currents no longer agree.
+    text, summaries = harmonics_case()
+    with pytest.raises(ValueError, match="disagree"):
+        lna.folding(text.replace("transfer_h3 = 0.0336", "transfer_h3 = 0.0672"), summaries, 8)
+
+
+def test_folding_without_a_summary_fails():
+    text, summaries = harmonics_case()
+    with pytest.raises(ValueError):
+        lna.folding(text, {3: summaries[3], 5: "frequency = 1.22e10\n"}, 8)
+    with pytest.raises(KeyError):
+        lna.folding(text, {3: summaries[3]}, 8)

@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import pytest
 
 from rxfe.probe import metered_lna, probed_lna, spice_number, with_ls_parameter, with_probed_lna, write_probed
@@ -108,3 +111,13 @@ def test_meters_follow_the_nets_of_a_device_drawn_the_other_way_round():
     flipped = NETLIST.replace("XM1 MID GATE SRC VSS", "X7 SRC gate mid VSS")
     body = metered_lna(flipped)
     assert "X7 SRC gate Vmeter_m1_node VSS" in body and "Vmeter_m1 mid Vmeter_m1_node 0" in body
+
+
+def test_the_receivers_own_top_level():
+    top = (Path(__file__).parent.parent / "circuits" / "rxfe.spice").read_text()
+    probed = with_probed_lna(top)
+    assert len(re.findall(r"(?im)^xlna\s.*\slna_probed\s*$", probed)) == 1
+    assert "Xmixi rf LO0 LO180" in probed and "Xmixq rf LO90 LO270" in probed
+    text, ls = with_ls_parameter(probed)
+    assert ls == pytest.approx(0.3e-9)
+    assert "{ls_search}" in text
