@@ -3,8 +3,8 @@ from concurrent.futures import ThreadPoolExecutor
 from rxfe import chain, spice
 from rxfe.compression import first_to_compress, input_p1db, stage_drops_db
 
-# The lowest level gives the small-signal gain; the others bracket the knee that the first cut showed.
-LEVELS_DBM = (-50, -30, -25, -20)
+# The lowest level gives the small-signal gain; the other two bracket the knee.
+LEVELS_DBM = (-50, -25, -20)
 STAGE_NAMES = {"lna": "the LNA's RF current into the switches", "tia": "the switches and the TIA"}
 
 root, folder, header, netlist = spice.command_environment()
