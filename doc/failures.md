@@ -330,3 +330,46 @@ signoff/ota.toml`), schematic unless marked.
   gain, which dips to 0.84 near 140 uA where an output PMOS cuts off. Fix: the drive is the output current
   at 1 dB compression of the large-signal transimpedance, as for the receiver's compression point, and the
   bench also prints the compression at 150 uA.
+
+## Receiver with two channels
+
+Figures are from `signoff sim` of the benches named, on the extracted lna, mixer and ota with their fingers
+joined and the schematic bias, gatebias and tia_fb, at tt unless marked.
+
+- **Gain 3.4 dB low with the 25% LO.** With the in-phase receiver's Rf of 2.07 kohm the chain read
+  29.64 dB. The 25% factor sqrt(2)/pi takes 3 dB, and the commutating switches lose about 0.36 dB more. Fix:
+  Rf of 3.0 kohm (32.99 dB with the first OTA).
+- **Gain 0.33 dB low after the new OTA and the bias fix.** The chain read 32.67 dB with Rf of 3.04 kohm.
+  The commutating RF transfer fell from 32.2 to 30.6 mS while the held-switch transfer fell only from 33.65
+  to 33.19 mS. Fix: Rf of 3.16 kohm, 32.99 dB.
+- **Baseband corner of 6.0 MHz with the new OTA.** Its wider bandwidth moved the corner with Cf at 6.5 pF.
+  Fix: Cf of 8.2 pF in two MIM units a side (each under the kit's 8 pF), 4.8 MHz at tt (baseband bench with
+  a 1.15 kohm source), with the chain settled to 0.016 dB over its last 50 ns at ss_hot.
+- **Two ngspice traps in the lna bench.** A loop variable followed by a dot in a file name is dropped, so
+  `noise_summary_h$k.txt` was written as `noise_summary_h`; and a frequency kept with `let` vanishes once an
+  `ac` run opens a new plot, so the next noise run stopped with "Frequency of 0 is invalid". Fix: the
+  harmonic runs are written out with literal frequencies and file names.
+- **An extra `ac` before the noise runs broke `setplot noise1`** in the baseband bench. Fix: the 1 MHz
+  noise-gain run comes after the noise runs.
+- **The LNA noise figure read 1.1 dB high.** The cells whose RF noise is left out of the LNA figure were still
+  named by the in-phase receiver's instances (`.xota.`, `.xfb.`), so the new `xotai`, `xotaq`, `xfbi` and
+  `xfbq` counted in the LNA figure (4.21 dB against 3.06 dB on the same run). Fix: the names of both
+  channels' instances.
+- **A baseband bench held at the rail.** While the OTA was being redrawn, its extracted netlist and its
+  schematic briefly disagreed, and the TIA's inputs and outputs sat at 0.996 V with a transimpedance of 22
+  to 44 ohm. The bench was run again once the cell's configuration passed.
+- **Gate bias over the bias budget.** With a 10 uA divider, the bias cell and the gate bias drew 0.205 mA
+  against 0.2 mA (chain bench). Fix: a 4 uA divider, 0.199 mA in all.
+- **A planted fault that is caught at one corner only.** Rf left at the 50% LO's 2.07 kohm moves the
+  model's reading at the middle code about 3.4 dB down, to 29.63 dB at tt, 29.52 dB at ss_hot and 29.47 dB at
+  ff_cold against the row's 29.5 dB. It is kept, and a second fault that the row catches at every corner was
+  added: Rf drawn 1 um wide with the 2 um device's length (39.35 dB at tt).
+
+## Model with two channels
+
+- **The model reads the gain 0.36 to 0.53 dB high** (trim bench, four corners), against 0.15 to 0.36 dB for
+  the in-phase receiver. The commutating RF transfer at code 8 is 0.922 of the held switch's (0.956 with the
+  50% pair). With 25% phases the switches up-convert part of the baseband current to the LO harmonics, which
+  acts as a shunt on the rf node that the held switch does not have. The trimmed gain then lands low by the
+  same amount (32.17 to 32.88 dB). Not fixed: model_agreement (1 dB) and conversion_gain (32 to 34 dB) are
+  met, and the shunt is not in the model.
