@@ -9,10 +9,15 @@ VDD vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 * LIVE-STATE HINTS
 * The reference operating point is the live one. The solver failed to converge at ss_cold or at ss
 * transistors with bcs passives and -40 C, and fell to all nodes near zero. These hints and a 1 Tohm shunt on
-* every node (under a picoampere) each mended some of those cases, and together all of them.
+* every node (under a picoampere) each mended some of those cases, and together all of them. The squarer, the
+* VB1 follower and the gate bias got hints of their own when the second channel failed the same way at ss
+* transistors with bcs passives and -40 C.
 .nodeset v(xdut.xcore.xbias.na1)=0.46 v(xdut.xcore.xbias.na2)={vdd-0.53}
 .nodeset v(xdut.xcore.xbias.nc1)=0.46 v(xdut.xcore.xbias.nc2)={vdd-0.53}
 .nodeset v(xdut.xcore.xbias.nb1)=0.3 v(xdut.xcore.xbias.nb2)={vdd-0.57} v(xdut.xcore.xbias.rx)=0.75
+.nodeset v(xdut.xcore.xbias.nq1)={vdd-0.35} v(xdut.xcore.xbias.nq2)={vdd-0.7} v(xdut.xcore.xbias.nq3)={vdd-0.35}
+.nodeset v(xdut.xcore.xbias.nsa)=0.33 v(xdut.xcore.xbias.nsb)=0.56 v(xdut.xcore.vb1)=0.5 v(xdut.vg)={0.75*vdd}
+.nodeset v(xdut.xcore.xbias.ra0)=0.25 v(xdut.xcore.xbias.rc)=0.25 v(xdut.xcore.xbias.rb)=0.07 v(xdut.xcore.xbias.cas)={0.84*vdd}
 .nodeset v(bbip)={vdd/2} v(bbin)={vdd/2} v(xdut.xcore.xotai.cmfb)={vdd-0.72}
 .nodeset v(bbqp)={vdd/2} v(bbqn)={vdd/2} v(xdut.xcore.xotaq.cmfb)={vdd-0.72}
 

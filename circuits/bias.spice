@@ -3,8 +3,8 @@
 * CASCODE GATE
 * Behind its cascode M1 sees only 0.25 V of drain voltage at ss_cold, and at L = 0.13 um its current
 * depends on it. Every short diode below gets a cascode at the LNA's 0.78 VDD, so it sees M1's drain.
-XRC1 VDD cas VSS rppd w=0.5u l=29.42u b=0                     $ 15 kohm, same ratio as the LNA divider
-XRC2 cas VSS VSS rppd w=0.5u l=155.25u b=0                    $ 81 kohm, 12 uA
+XRC1 VDD cas VSS rppd w=0.5u l=58.84u b=0                     $ 30 kohm, same ratio as the LNA divider
+XRC2 cas VSS VSS rppd w=0.5u l=310.5u b=0                     $ 162 kohm, 6 uA: with the gate bias inside 0.2 mA
 XCC cas VSS cap_cmim w=10u l=10u m=1                          $ 150 fF
 
 * CORE A
