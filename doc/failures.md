@@ -373,3 +373,11 @@ joined and the schematic bias, gatebias and tia_fb, at tt unless marked.
   acts as a shunt on the rf node that the held switch does not have. The trimmed gain then lands low by the
   same amount (32.17 to 32.88 dB). Not fixed: model_agreement (1 dB) and conversion_gain (32 to 34 dB) are
   met, and the shunt is not in the model.
+- **The start-up bench's reference fell dead again.** The first clean-clone run of the two-channel receiver
+  failed the crossings' startup row at ss transistors with bcs passives and -40 C: the operating point that
+  the ramps are held against did not converge (gmin and source stepping failed) and came out with core A at
+  -49 uV, although both ramps reached the live state. The 4 uA gate-bias divider had tipped it; the 10 uA
+  divider converged, and so did neither a 6 uA cascode-gate divider in the bias cell alone nor more
+  iterations and steps. Fix: hints near the live state for the squarer, the VB1 follower, the three cores'
+  resistors, the cascode gate and the gate bias, with the 4 uA gate bias and the 6 uA cascode-gate divider;
+  the reference converges at the four corners and the seven crossings (`signoff sim` of the startup bench).
