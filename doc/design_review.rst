@@ -287,3 +287,94 @@ tree of this change, and the whole ``signoff run`` recorded in the README. Rows 
      - None needed.
      - Row ``lna_nf_selected`` (the noise figure at the selected code, every corner); ``nf_code_N_db``
        printed by the lna bench.
+
+Review of the extracted receiver and of the quadrature plan
+-----------------------------------------------------------
+
+The extracted in-phase receiver of commit 983f351 was run at four crossings of the whole receiver and with
+the held switch's noise metered at the odd LO harmonics, and the quadrature plan was reviewed by reading and
+hand calculation. The fixes name the runs behind their figures: ``signoff sim`` of the benches named on the
+working tree of this change (extracted ``lna``, ``mixer`` and ``ota`` with their fingers joined, schematic
+``bias``, ``gatebias`` and ``tia_fb``), and the clean-clone ``signoff run`` of commit 783bbe2 recorded in the
+README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - At ff transistors with bcs passives, 85 C and 1.32 V the trim reaches 3.15 dB down and 3.28 dB up, and
+       the tt table overstates the end offsets there by about 1 dB, so a part that needs code 0 or 15 is
+       trimmed about 1 dB off.
+     - high
+     - The VB1 replica ran at a lower Vds than M1, because its cascode sat in triode with its drain at VB1;
+       M1's current over the squarer's rose 15% from 1.08 to 1.32 V and fell 26% from code 0 to code 15 there.
+       A follower now drives VB1 from the cascode's drain, so the replica sits at M1's Vds (three attempts in
+       ``doc/failures.md``). In the clean-clone run of commit 783bbe2 the reach there is 3.71 / 3.86 dB,
+       and at least 3.71 dB at every corner and crossing. The trim table is now halfway between the extremes of every corner's and crossing's
+       offsets, so no corner's end code is more than 0.47 dB from it (0.78 dB with the tt table).
+     - Rows ``trim_reach_down`` and ``trim_reach_up`` of ``signoff/crossings.toml`` at the new corner
+       ``ff_hot_high``; row ``bias_replica_loop`` (bias_loop bench) for the new loop; the trim bench once at
+       that corner (README); ``tests/test_trim.py`` for the midpoint table.
+   * - H2
+     - The DSB estimate leaves out the LNA's noise folded from the odd LO harmonics: the noise current into
+       the held-on switch at 3 and 5 fLO (1.3e-11 and 1.4e-11 A/sqrt(Hz) at tt) is as large as at fLO, which
+       adds about 0.12 to F.
+     - medium
+     - The lna bench meters the noise current and the signal transfer at 3 and 5 fLO, and the model adds
+       them to F with their 1/k^2 weights. The held-on switch's own noise is counted at full weight, so the
+       term is an upper bound; harmonics above the fifth are left out. At tt the term is 0.13.
+     - Row ``dsb_nf`` (trim bench, every corner), which now carries the folding; ``tests/test_model.py``
+       (a known folding sum, a swapped weight and a factor of 2 fail).
+   * - H3
+     - ``signoff``'s ``table.md`` and ``values.csv`` label every row "schematic", while the netlists simulated
+       for ``lna``, ``mixer`` and ``ota`` are the joined extracted ones.
+     - low
+     - None in the project: this is the sign-off command's labelling. The README and datasheet state which
+       netlist each run simulated.
+     - Tool note; the verdict and the figures are not affected.
+   * - Q1
+     - One gate-bias port for four AC-coupled switches puts all four at the same DC gate voltage, so a
+       held-switch bench has either all four off or all four on, which halves Zd and drops the Ls ratio to
+       about 1.2.
+     - high
+     - One gate-bias port a switch out of ``rxfe_core`` (VG0, VG90, VG180, VG270); ``rxfe`` ties them to VG
+       from the ``gatebias`` divider at 0.75 VDD. The held-switch benches hold I+ at the LO's high gate level
+       and the other three at its low level.
+     - Rows ``ls_ratio``, ``lna_nf`` and ``lna_nf_selected`` with I+ held on and the other three off; the lna
+       bench prints the on switch's VGS and the largest of the three off switches'.
+   * - Q2
+     - The plan took the OTA's noise gain as 1 + Rf/Rsrc, half the real 1 + 2 Rf/Rsrc, which would have
+       allowed 8.4 nV/sqrt(Hz) at the OTA's input and a DSB figure near 7.2 dB.
+     - medium
+     - The OTA is sized for 5 nV/sqrt(Hz) at its input at 1 MHz (4.57 at tt); the baseband bench prints the
+       noise gain (6.4 at 1 MHz at tt with a 1.13 kohm source) and the OTA's input-referred noise, and the model the
+       baseband share of F.
+     - Row ``ota_input_noise`` of ``signoff/ota.toml``; ``dsb_nf`` at every corner.
+   * - Q3
+     - At 400 ns a phase, two channels and four LO phases would put CI near 29 minutes on 8 cores.
+     - medium
+     - The chain runs 300 ns a phase, guarded by the settling row.
+     - Row ``chain_settling``; the CI wall time in the README.
+   * - Q4
+     - An OTA cut to 0.6 mA with a class-A output of 0.1 mA a side would compress near -28 dBm, since each
+       output carries about 0.15 mA of zero-IF baseband current through Rf at the in-phase receiver's
+       compression point.
+     - medium
+     - A class-AB output: each sink has a fixed part and a part mirrored from a sixth-size copy of the
+       opposite output device, which works down to DC. The OTA draws 0.58 mA at tt with its 10 uA reference
+       and carries 0.20 mA at 1 dB of compression in its TIA (``signoff/ota.toml``); the receiver's input
+       compression point at tt is -20.2 dBm with both channels running.
+     - Rows ``ota_drive`` and ``ota_supply`` of ``signoff/ota.toml``; row ``input_p1db_both_channels``
+       (p1db bench at tt), which also prints the stage that compresses first.
+
+R1 is closed without a fix. The ``noise_feedback`` row (Re(Zin) closed over open, at least 1.2) reads 1.10 to
+1.15 in the clean-clone run of commit 783bbe2 while the Ls ratio is 1.41 to 1.56. About 16 ohm of the 45 ohm
+input resistance is the loss of Lg and Ls, which no feedback scales, so 1.2 needs an Ls ratio near 2, which
+R4, R5 and R9 put out of reach with the cascode. The row carries ``out_of_reach`` with its three attempts'
+records (``doc/attempts/``) and stays printed as unmet in ``signoff/pending``, best 1.15 at ff_cold.

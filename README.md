@@ -1,43 +1,48 @@
 # rxfe
 
-rxfe is the in-phase channel of a 2.4 GHz receiver front end, a hard macro for a wireless sensor-node chip
-on IHP SG13G2 at 1.2 V. An inductively degenerated LNA with single-loop noise feedback drives a passive
-current-commutating switch pair, whose current a fully differential TIA turns into the baseband voltage.
-A constant-gm bias cell sets the LNA current, and four static code pins trim it so that the conversion gain
-is 33 dB in production. Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, rppd
-resistors and cap_cmim capacitors, simulated in ngspice.
+rxfe is a 2.4 GHz zero-IF receiver front end with in-phase and quadrature outputs, a hard macro for a
+wireless sensor-node chip on IHP SG13G2 at 1.2 V. An inductively degenerated LNA with single-loop noise
+feedback drives four passive current-commutating switches, clocked by four 25% LO phases, whose currents two
+fully differential TIAs turn into the I and Q baseband voltages. A constant-gm bias cell sets the LNA current,
+and four static code pins trim it so that the conversion gain is 33 dB in production; one code sets both
+channels. Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, rppd resistors and
+cap_cmim capacitors, simulated in ngspice.
 
 ```
-            Lg (Q=10)                  Cc                          Cf
- RFIN ──────/\/\/──┬─[ lna ]──── OUT ──||──┬─[ mixer ]─ IFP ──┬──||──┬── BBP
-                   │  M1 + M2 + Rd         │   S1  S2   IFN ──┼──||──┼── BBN
-                  Ls (Q=10)                │   ▲   ▲          │ Rf   │
-                   │                       │  LOP LON        [ ota ]─┘ 2 pF each
-                  VSS                      │                  Cin to VSS
- D0..D3 ──[ bias ]── VB1 (M1), VB2 (M2), IBOTA (ota)
+                                            ┌─ I+ (LO0) ─┐                     Rf, Cf
+ RFIN ─ Lg ─┬─[ lna ]── OUT ─ Cc ─ rf ──────┤            ├─ IFIP/IFIN ─[ ota ]─[ tia_fb ]── BBIP BBIN
+            │  M1 + M2 + Rd                 ├─ I- (LO180)┘
+           Ls                               ├─ Q+ (LO90) ─┐
+            │                               └─ Q- (LO270)─┴─ IFQP/IFQN ─[ ota ]─[ tia_fb ]── BBQP BBQN
+           VSS
+ D0..D3 ─[ bias ]─ VB1 (M1), VB2 (M2), IBI, IBQ (otas)      [ gatebias ]─ VG (0.75 VDD) to the four gates
 ```
 
 M2 senses the voltage across M1's drain resistor and drives M1's source, which multiplies the degeneration
-by (1 + gm2·Zd), so a small Ls gives the 50 ohm match. The switch gates are AC-coupled to the LO and biased
-at VDD through their own ports (VGP, VGN), and the TIA's virtual grounds take the commutated current.
+by about (1 + gm2·Zd), so a small Ls gives the 50 ohm match. The LNA's output current is AC-coupled into the
+common node of the four switches. With 25% phases exactly one switch conducts at a time, so each channel
+takes the LNA current for half the period and its conversion factor is √2/π against 2/π for a 50% pair.
+The switch gates are AC-coupled to the LO and biased at VG, so an off switch has a VGS near 0 V and an on
+switch near 1.2 V. The switch drains are the TIAs' virtual grounds.
 
 ## Blocks
 
 | Cell | File | Contents |
 | --- | --- | --- |
 | `lna` | `circuits/lna.spice` | M1 (400 um, L = 0.13 um) with a 160 um cascode at 0.84 VDD, M2 (280 um PMOS noise feedback at 1.8 mA), Rd = 120 ohm, DC block, M2 gate coupling, Cc = 5.4 pF; drawn |
-| `mixer` | `circuits/mixer.spice` | two switches of two 5 um units each (A B B A between dummies), 1 pF LO coupling, 10 kohm gate bias to VGP and VGN; drawn |
-| `ota` | `circuits/ota.spice` | two-stage Miller OTA, 200/1 um NMOS input pair in a common-centroid row, CMFB from CMP/CMN against VDD/2, common-mode start-up; drawn |
-| `tia_fb` | `circuits/tia_fb.spice` | Rf = 2.07 kohm, Cf = 6.5 pF (5 MHz with the OTA's own pole), Cin = 6 pF |
-| `bias` | `circuits/bias.spice` | core A with the 4-bit rppd trim, core C as its code-8 copy, a squarer (A squared over C) into the cascoded VB1 replica; core B for VB2 and IBOTA |
-| `rxfe` | `circuits/rxfe.spice` | top level: Lg = 10 nH and Ls = 0.3 nH as lumped Q = 10 models, the five cells, VGP/VGN to VDD |
+| `mixer` | `circuits/mixer.spice` | two switches of two 5 um units each (A B B A between dummies), 1 pF LO coupling, 10 kohm gate bias to one port a switch; two instances (I on LO0 and LO180, Q on LO90 and LO270); drawn |
+| `ota` | `circuits/ota.spice` | two-stage Miller OTA, 0.58 mA with its 10 uA reference: 200/1 um NMOS input pair in a common-centroid row, class-AB outputs (a fixed sink plus a mirrored sixth of the opposite output device), CMFB from CMP/CMN against VDD/2, common-mode start-up; two instances; drawn |
+| `tia_fb` | `circuits/tia_fb.spice` | Rf = 3.16 kohm, Cf = 8.2 pF (two MIM units a side), Cin = 6 pF; two instances |
+| `bias` | `circuits/bias.spice` | core A with the 4-bit rppd trim, core C as its code-8 copy, a squarer (A squared over C) into the cascoded VB1 replica, held at M1's Vds by a follower; core B for VB2 and 10 uA into each OTA |
+| `gatebias` | `circuits/gatebias.spice` | rppd divider for VG = 0.75 VDD at 10 uA, with 2 pF |
+| `rxfe` | `circuits/rxfe.spice` | top level: Lg = 10 nH and Ls = 0.3 nH as lumped Q = 10 models, the cells above; `rxfe_core` brings out each switch's gate bias, each channel's switch, TIA-input and loop ports and each block's supply |
 
 The drawn core is `lna`, `mixer` and `ota`, each drawn by one klayout.db script in `layout/` on the kit's
 PCells. `make layout` builds the GDS into `build/gds/`, has Magic extract it (`signoff extract`), and joins
 each group of parallel fingers of Magic's netlist into one device of that many fingers (`rxfe/merge.py`,
-into `build/merged/`). The receiver's configurations simulate the joined netlists. Magic writes one device a
-finger, which made the receiver's transients about three times slower, and the kit's model gives each
-device about 1.6 fF of gate capacitance that does not scale with its fingers (finding R11 of
+into `build/merged/`). The receiver's configurations simulate the joined netlists, because the kit's model
+gives each separate device about 1.6 fF of gate capacitance that does not scale with its fingers and
+Magic's one-device-a-finger form made the transients about three times slower (finding R11 of
 `doc/design_review.rst`). Each drawn cell also has its own configuration, which checks DRC and LVS and
 simulates Magic's netlist as written.
 
@@ -45,69 +50,112 @@ simulates Magic's netlist as written.
 | --- | --- | --- | --- |
 | `lna` | 169.0 x 100.0 | M1 and M2 in one row over a short source bus on Metal2 and TopMetal1, the cascode over M1's end, Rd and Cc at the cascode drain | S11 and Re(Zin) at 2.44 GHz between lumped Lg and Ls |
 | `mixer` | 59.6 x 38.2 | dummy A B B A dummy, RF in the middle, mirrored gate buses, LO capacitors and gate resistors | on-resistance of each switch and their difference |
-| `ota` | 204.6 x 191.7 | input pair A B B A B A A B between dummies, loads, output devices, Miller branches and CMFB mirrored about one axis | open-loop DC gain and unity-gain frequency with 2 pF loads |
+| `ota` | 204.6 x 170.7 | input pair A B B A B A A B between dummies; sinks, loads, output devices, Miller branches and CMFB mirrored about one axis | DC gain, unity-gain frequency, input noise, supply current, output drive, both loop margins in the TIA and start-up, at the four corners and seven crossings |
+
+The four switches are still two drawn pair cells. The plan's four-switch common-centroid cell and a drawn
+`tia_fb` are not built yet and stand in `signoff/pending`.
 
 ## Results
 
 The datasheet, `doc/datasheet.md`, has the ports, operating conditions, trim procedure, model and plots.
-The extracted columns below come from the `signoff run` of commit 217e251 made by `.ci/run` on a clean
-clone with an empty HOME on 2026-12-22 (drawn core extracted as above, `bias` and `tia_fb` schematic). Its
-verdict was SIGNOFF OPEN, with only the row in `signoff/pending` open. The schematic columns come from
-`signoff sim` of every bench of `signoff/rxfe.toml` with `--schematic` on the working tree that became
-commit 217e251, with the same circuits and benches. Lg was tuned for the drawn input, so the schematic runs
-are detuned by the same 10 nH.
+Every figure below comes from the `signoff run` of commit 783bbe2 made by `.ci/run` on a clean clone with an
+empty HOME on 2026-12-22 (run C), with `lna`, `mixer` and `ota` extracted from their layouts (capacitance,
+fingers joined) and `bias`, `gatebias` and `tia_fb` as schematics. Its verdict for `signoff/rxfe.toml` was
+SIGNOFF OPEN, with only the row in `signoff/pending` open, and the four other configurations gave SIGNOFF
+PASS. No schematic-only run was made of this version. The I/Q figures come from the same three tone phases as
+the gain of each channel. The table error is the trim table's offset minus the model's own step from code 8
+at that corner.
 
-| Row | Limit | Extracted tt | ss_cold | ss_hot | ff_cold | Schematic tt | Schematic worst |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| Conversion gain after trim (dB) | 32 to 34 | 33.02 | 33.47 | 33.10 | 33.22 | 32.90 | 32.82 (ff_cold) |
-| Model's reading at code 8 (dB) and selected code | 29.5 to 36.5 | 32.84, 8 | 32.50, 9 | 32.23, 9 | 33.08, 8 | 30.92, 11 | 30.35, 12 (ss_cold) |
-| Model gain minus transistor gain (dB) | at most 1 | 0.18 | 0.36 | 0.25 | 0.15 | 0.21 | 0.44 (ss_cold) |
-| Gain at code 8, untrimmed (dB) | 29.5 to 36.5; 32 to 34 at tt | 33.02 | 32.86 | 32.49 | 33.22 | 31.13 (missed) | 30.71 (ss_hot) |
-| Gain after trim, five mismatch samples (dB) | 32 to 34 | 33.05 to 33.27 | | | | 33.00 to 33.48 | |
-| Trim yield, five samples (model) | 1 | 1 | | | | 1 | |
-| DSB noise figure at 1 MHz (dB, model estimate) | at most 7 | 5.31 | 4.06 | 5.90 | 4.09 | 5.34 | 5.91 (ss_hot) |
-| SSB noise figure at 1 MHz (dB, model estimate) | | 8.32 | 7.07 | 8.91 | 7.10 | 8.35 | 8.92 (ss_hot) |
-| LNA noise figure, code 8 (dB, estimate) | at most 4.5 | 3.02 | 2.52 | 3.60 | 2.36 | 3.60 | 4.24 (ss_hot) |
-| LNA noise figure at the selected code (dB, estimate) | at most 4.5 | 3.02 | 2.38 | 3.41 | 2.36 | 3.04 | 3.40 (ss_hot) |
-| S11 at the selected code, 2.40 to 2.48 GHz (dB) | at most -7 | -20.0 | -19.6 | -18.7 | -22.2 | -9.9 | -8.6 (ss_cold) |
-| Trim reach down / up (dB) | at least 3.5 each | 4.13 / 4.36 | 4.47 / 4.09 | 4.50 / 4.26 | 3.69 / 3.96 | 3.87 / 4.32 | 3.53 / 4.04 (ff_cold) |
-| Largest trim step (dB) | at most 0.7 | 0.65 | 0.61 | 0.63 | 0.61 | 0.65 | 0.65 (tt) |
-| OTA differential phase margin (deg) | at least 55 | 94.1 | 96.2 | 98.5 | 87.3 | 93.6 | 86.6 (ff_cold) |
-| OTA common-mode phase margin (deg) | at least 55 | 76.1 | 79.9 | 74.9 | 73.1 | 76.5 | 73.4 (ff_cold) |
-| TIA -3 dB corner (MHz, baseband bench) | | 5.00 | 4.55 | 4.09 | 6.55 | 5.04 | 4.11 (ss_hot) |
-| Start-up ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 (ss_cold) |
-| Chain settling over the last 50 ns (dB) | at most 0.05 | 0.0005 | 0.0011 | 0.0015 | 0.0001 | 0.0006 | 0.0016 (ss_hot) |
-| Power, code 8 (mW) | at most 6 | 5.28 | | | | 5.28 | |
-| Input 1 dB compression (dBm, stretch) | at least -30 | -23.1 | | | | -21.0 | |
-| Largest switch VGS / VGD (V) | at most 1.65 | 1.22 / 1.22 | 1.06 / 1.06 | 1.12 / 1.12 | 1.28 / 1.28 | 1.23 / 1.23 | 1.29 / 1.29 (ff_cold) |
-| LNA loop, least distance of T from -1 | at least 0.5 | 0.85 | 0.84 | 0.84 | 0.84 | 0.81 | 0.80 (ss_cold) |
-| Ls ratio (stretch 1.5) | at least 1.3 | 1.51 | 1.51 | 1.48 | 1.57 | 1.44 | 1.41 (ss_hot) |
-| Noise feedback, Re(Zin) closed over open | at least 1.2 | 1.13 | 1.13 | 1.11 | 1.16 | 1.10 | 1.09 (ss_hot) |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
+| --- | --- | --- | --- | --- | --- |
+| Conversion gain after trim, I (dB) | 32 to 34 | 32.43 | 32.27 | 32.17 | 32.88 |
+| Conversion gain after trim, Q (dB) | 32 to 34 | 32.43 | 32.27 | 32.17 | 32.88 |
+| Image rejection (dB) | at least 30 | 75.7 | 71.1 | 73.3 | 88.7 |
+| I/Q gain error (dB) |  | -0.0024 | -0.0037 | -0.0031 | -0.0006 |
+| I/Q phase error (deg) |  | -0.010 | -0.020 | -0.013 | -0.001 |
+| Model's reading at code 8 (dB) | 29.5 to 36.5 | 33.41 | 34.58 | 33.30 | 33.24 |
+| Selected code |  | 7 | 5 | 7 | 8 |
+| Model gain minus transistor gain, I (dB) | at most 1 | 0.42 | 0.53 | 0.52 | 0.36 |
+| Model gain minus transistor gain, Q (dB) |  | 0.42 | 0.54 | 0.53 | 0.36 |
+| Gain at code 8, untrimmed, I (dB) | 29.5 to 36.5; 32 to 34 at tt | 32.99 | 34.03 | 32.77 | 32.88 |
+| Gain at code 8, untrimmed, Q (dB) |  | 32.98 | 34.02 | 32.77 | 32.88 |
+| DSB noise figure at 1 MHz, with folding (dB, model estimate) | at most 7 | 5.53 | 5.18 | 6.48 | 4.16 |
+| DSB noise figure without folding (dB, model estimate) |  | 5.36 | 5.00 | 6.30 | 4.00 |
+| SSB noise figure (dB, model estimate) |  | 8.54 | 8.19 | 9.49 | 7.17 |
+| Folded term of F |  | 0.143 | 0.130 | 0.179 | 0.094 |
+| Baseband share of F |  | 1.30 | 1.21 | 1.85 | 0.73 |
+| OTA input noise at 1 MHz (nV/sqrt(Hz)) |  | 4.57 | 4.27 | 5.63 | 3.51 |
+| LNA noise figure, code 8 (dB, estimate) | at most 4.5 | 3.11 | 2.45 | 3.63 | 2.50 |
+| LNA noise figure, selected code (dB, estimate) | at most 4.5 | 3.28 | 2.92 | 3.84 | 2.50 |
+| S11, 2.40 to 2.48 GHz, selected code (dB) | at most -7 | -18.8 | -20.9 | -16.9 | -22.5 |
+| Trim reach down (dB) | at least 3.5 | 4.49 | 4.57 | 4.63 | 4.31 |
+| Trim reach up (dB) | at least 3.5 | 4.52 | 4.21 | 4.40 | 4.34 |
+| Largest trim step (dB) | at most 0.7 | 0.67 | 0.63 | 0.65 | 0.65 |
+| OTA differential phase margin (deg) | at least 55 | 72.7 | 76.6 | 78.8 | 63.4 |
+| OTA common-mode phase margin (deg) | at least 55 | 81.2 | 79.4 | 77.5 | 79.3 |
+| Start-up ratio | 0.95 to 1.05 | 1.0003 | 1.0000 | 1.0001 | 1.0001 |
+| Chain settling over the last 50 ns (dB) | at most 0.05 | 0.0041 | 0.0152 | 0.0159 | 0.0012 |
+| Power, code 8, both channels (mW) | at most 6 | 5.40 |  |  |  |
+| Largest switch VGS (V) | at most 1.65 | 1.20 | 1.17 | 1.15 | 1.23 |
+| Largest switch VGD (V) | at most 1.65 | 1.20 | 1.16 | 1.15 | 1.23 |
+| LNA loop, least distance of T from -1 | at least 0.5 | 0.85 | 0.86 | 0.85 | 0.85 |
+| VB1 follower loop, impedance peaking | at most 1.3 | 1.19 | 1.20 | 1.21 | 1.17 |
+| Ls ratio (stretch 1.5) | at least 1.3 | 1.49 | 1.41 | 1.44 | 1.56 |
+| Noise feedback, Re(Zin) closed over open | at least 1.2 | 1.12 | 1.10 | 1.10 | 1.15 |
+| TIA -3 dB corner (MHz) |  | 4.79 | 3.87 | 3.87 | 6.11 |
+| Translated source resistance (ohm) |  | 1126 | 1195 | 1309 | 1005 |
+| TIA transimpedance (ohm) |  | 3133 | 3434 | 3434 | 2833 |
+| Baseband output noise at 1 MHz (nV/sqrt(Hz)) |  | 31.0 | 29.4 | 35.9 | 24.5 |
+| Table error at code 0 / 15 (dB) |  | 0.32 / -0.34 | 0.40 / -0.04 | 0.46 / -0.22 | 0.14 / -0.16 |
+| Gain after trim, five mismatch samples at tt, I / Q (dB) | 32 to 34 | 32.41 to 32.79 / 32.34 to 32.78 | | | |
+| Image rejection, five mismatch samples (dB) | at least 30 | 47.7 to 62.8 | | | |
+| Trim yield, five samples (model) | 1 | 1 | | | |
+| Input 1 dB compression, both channels (dBm) | at least -24 (stretch -30) | -20.2 | | | |
+| OTA margins at ff, 85 C, 1.08 V (deg) | at least 55 | 72.6 / 91.3 | | | |
 
-The noise figures come from `.noise` with one switch held on, so they are estimates for the clocked circuit.
-The DSB and SSB figures are the model's, which cascades the LNA's figure at the selected code with the
-TIA's output noise from the baseband bench (90% of it from the OTA), referred through the model's own gain
-with the source at 290 K. The OTA's common-mode margin at ff with 85 C and 1.08 V is 60.8 degrees (row
-`ota_cm_pm_hot_low_supply`). The crossings of `signoff/crossings.toml` (ff at 85 C and 1.08 V, ss
-transistors with bcs passives at -40 C and at 85 C, ff transistors with wcs passives, tt with wcs and with
-bcs passives) run the lna, ota and startup benches on the drawn core, and every row there was met in the
-same clean-clone run. `make yield` put 30 of 30 mismatch samples at tt inside 33 +- 1 dB through the model
-(trimmed gain 32.72 to 33.29 dB, on the same clone).
+The noise figures come from `.noise` with one switch held on (I+, the other three off), so they are estimates
+for the clocked circuit. The DSB and SSB figures are the model's, which cascades the LNA's figure at the
+selected code, the LNA's noise folded from 3 and 5 times the LO frequency, and the TIA's output noise from the
+baseband bench, referred through the model's own gain with the source at 290 K. The DSB figure at ss_hot is
+the closest to its limit, because the OTA's input noise rises to 5.63 nV/sqrt(Hz) there (4.57 at tt)
+and the baseband share of F to 1.85.
+
+The trim lands the gain 0.1 to 0.9 dB below 33 dB at the four corners, because the model reads the gain
+0.36 to 0.53 dB above the transistors. With 25% phases the commutating RF transfer is 0.92 of the held
+switch's, which the held-switch model does not see (`doc/failures.md`, "Model with two channels").
+
+Power at tt, code 8, is 5.40 mW from 1.2 V: the LNA draws 3.18 mA (M1 1.34 mA and M2 1.82 mA from the
+lna_feedback bench), each OTA 0.56 mA, the bias cell 0.188 mA with the OTAs' 10 uA references and the gate bias 0.004 mA
+(chain bench, one supply meter a block). The input 1 dB compression point
+at tt is -20.2 dBm with both channels running (row `input_p1db_both_channels`, at least -24 dBm); the LNA's
+RF current into the switches compresses first.
+
+The crossings of `signoff/crossings.toml` run the lna, ota and startup benches on the drawn core at ff with
+bcs passives at 85 C and both 1.08 V and 1.32 V, ss transistors with bcs passives at -40 C and at 85 C, ff
+transistors with wcs passives, and tt with wcs and with bcs passives. Every row there was met in run C: the
+trim reach is at least 3.71 dB (ff at 85 C and 1.32 V reaches 3.71 dB down and 3.86 dB up, against
+3.15 and 3.28 dB before the VB1 replica was fixed), the OTA's margins at least 65.4 and 73.1 degrees,
+and the start-up ratio 1.000 at every crossing.
+
+The trim bench was run once at that crossing outside CI (`signoff sim signoff/rxfe.toml trim --corner ff_cold
+--at temp=85` on the working tree that became commit 2c9f51e, whose circuits differ from run C's only in the
+bias cell's cascode-gate divider current). The model read 32.47 dB at code 8 and picked code 9, and the
+transistors gave 32.66 dB (I) and 32.66 dB (Q) there, with a DSB figure of 5.50 dB. The table's offsets at
+The table overstated the steps to codes 0 and 15 by 0.46 and 0.32 dB at that corner (table errors of -0.46 and
++0.32 dB), so a part that needs an end code there still lands within 33 +- 1 dB.
 
 The noise feedback sets a good part of the match. With M2's gate AC-grounded, the Ls that gives the same
-Re(Zin) is 1.48 to 1.57 times the design's 0.3 nH at code 8 (row `ls_ratio`, at least 1.3). Re(Zin) closed
-over open over the whole input stays at 1.11 to 1.16 (row `noise_feedback`, 1.2), because about 16 ohm of
-the 45 ohm input resistance is the loss of Lg and Ls and part of the rest does not scale with the feedback.
-The row stays in `signoff/pending` with its analysis and three recorded attempts (`doc/failures.md`). The
-lna_feedback bench prints the factors of the fed-back term (Zd, the cascode transfer, fb, M1's current
-gain, gm2 and fT2) with their angles at every corner, and the lna bench the noise shares.
+Re(Zin) is 1.41 to 1.56 times the design's 0.3 nH at code 8 (row `ls_ratio`, at least 1.3). Re(Zin) closed
+over open over the whole input stays at 1.10 to 1.15 (row `noise_feedback`, 1.2), because about 16 ohm of the
+45 ohm input resistance is the loss of Lg and Ls and part of the rest does not scale with the feedback. The row is out of
+reach with three recorded attempts (`doc/attempts/`) and stays in `signoff/pending` with its best figure.
 
 ## Running it
 
 On a fresh machine with the kit, ngspice and signoff installed:
 
 ```
-make          # the receiver at typical, code 8: conversion gain, power and switch stress
+make          # the receiver at typical, code 8: both channels' gain, power and switch stress
 make layout   # the drawn core: GDS, Magic's netlists and their joined fingers in build/
 make check    # unit tests, the layouts, then signoff run on every configuration in signoff/
 ```
@@ -116,7 +164,7 @@ make check    # unit tests, the layouts, then signoff run on every configuration
 
 | Target | What it does |
 | --- | --- |
-| `make table` | regenerates the trim table `trim/table.csv` from the lna bench at tt |
+| `make table` | regenerates the trim table `trim/table.csv` from the lna bench at the four corners and the seven crossings |
 | `make yield` | runs 30 fixed-seed mismatch samples at tt through the block simulations and the model, into `build/signoff/yield` |
 | `make plots RUN="..."` | redraws the datasheet's plots in `doc/plots/` from the sign-off run in `build/signoff/rxfe` and the yield run, naming the run on each |
 | `make review` | the one-off records outside CI: M1's saturation margin at code 15, Re(Zin) with M2 active and grounded, and the switch currents of the commutating receiver |
@@ -124,17 +172,19 @@ make check    # unit tests, the layouts, then signoff run on every configuration
 The project needs `signoff`, the sign-off command installed on the machine, and KLayout and Magic beside
 it. It runs every bench at the corners of `signoff/rxfe.limits.toml` and holds each figure to its limit;
 `signoff/crossings.toml` does the same at the crossings, and `signoff/lna.toml`, `signoff/mixer.toml` and
-`signoff/ota.toml` check each drawn cell alone. Only a last line of SIGNOFF PASS
-is signed off. Rows and parts not yet met or built are listed in `signoff/pending`, which `make check`
-prints; while any stand there the verdict is at best SIGNOFF OPEN.
+`signoff/ota.toml` check each drawn cell alone. Only a last line of SIGNOFF PASS is signed off. Rows and
+parts not yet met or built are listed in `signoff/pending`, which `make check` prints; while any stand there
+the verdict is at best SIGNOFF OPEN.
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 217e251 took 1020 s of wall time on this 8-core machine (114 CPU
-minutes), of which the `signoff run` of `signoff/rxfe.toml` took 863 s for its rows and 60 s for its two
-planted circuit faults; the crossings and the three drawn cells took under a minute each. The slowest runs
-were the `trim` runs, each with one 400 ns three-phase chain run at the selected code (437 to 503 s at the
-corners, 314 to 372 s for the mismatch samples), then `p1db` at tt (499 s, its four levels side by side)
-and the `chain` runs (439 to 443 s). Bench times were taken from the first and last file times of each run
-folder, because `report.json` gives only the check's total. From its CPU time, a 2-core machine would need
-about an hour; that was not run.
+`.ci/run` on a clean clone of commit 783bbe2 (run C) took 1852 s of wall time on this 8-core machine, above
+the 25 minutes that the chain's 300 ns phases were meant to keep it under. Of that, the `signoff run` of
+`signoff/rxfe.toml` took 1400 s for its rows and 218 s for its three planted circuit faults; the crossings and
+the three drawn cells took about two minutes together. The long path is the trim bench: its four corners
+(753 to 771 s each, one 300 ns three-phase chain run of both channels at the selected code) run before its
+five mismatch samples (540 to 616 s each), which run with few other jobs beside them. The chain runs took 480
+to 653 s and `p1db` at tt 723 s with its three levels side by side. Bench times were taken from the first
+and last file times of each run folder, because `report.json` gives only each check's total. CPU time was
+not measured; the run folders' durations add up to about 219 minutes (p1db counted three times), an upper
+bound because jobs shared the cores. A 2-core machine would need roughly two hours; that was not run.

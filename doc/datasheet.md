@@ -1,35 +1,39 @@
 # rxfe datasheet
 
-rxfe is the in-phase channel of a 2.4 GHz receiver front end, delivered as a hard macro for a wireless
-sensor-node chip on IHP SG13G2 at 1.2 V. It takes the antenna signal at RFIN to a differential baseband
-voltage at BBP/BBN by zero-IF conversion with a bench-supplied 2.440 GHz LO. Its conversion gain is trimmed to
-33 dB in production by four static code pins.
+rxfe is a 2.4 GHz receiver front end with in-phase and quadrature outputs, delivered as a hard macro for a
+wireless sensor-node chip on IHP SG13G2 at 1.2 V. It takes the antenna signal at RFIN to two differential
+baseband voltages, BBIP/BBIN and BBQP/BBQN, by zero-IF conversion with four bench-supplied 25% phases of a
+2.440 GHz LO. Its conversion gain is trimmed to 33 dB in production by four static code pins, which set both
+channels.
 
 ```
-            Lg (Q=10)                  Cc                          Cf
- RFIN ──────/\/\/──┬─[ lna ]──── OUT ──||──┬─[ mixer ]─ IFP ──┬──||──┬── BBP
-                   │  M1 + M2 + Rd         │   S1  S2   IFN ──┼──||──┼── BBN
-                  Ls (Q=10)                │   ▲   ▲          │ Rf   │
-                   │                       │  LOP LON        [ ota ]─┘ 2 pF each
-                  VSS                      │                  Cin to VSS
- D0..D3 ──[ bias ]── VB1 (M1), VB2 (M2), IBOTA (ota)
+                                            ┌─ I+ (LO0) ─┐                     Rf, Cf
+ RFIN ─ Lg ─┬─[ lna ]── OUT ─ Cc ─ rf ──────┤            ├─ IFIP/IFIN ─[ ota ]─[ tia_fb ]── BBIP BBIN
+            │  M1 + M2 + Rd                 ├─ I- (LO180)┘
+           Ls                               ├─ Q+ (LO90) ─┐
+            │                               └─ Q- (LO270)─┴─ IFQP/IFQN ─[ ota ]─[ tia_fb ]── BBQP BBQN
+           VSS
+ D0..D3 ─[ bias ]─ VB1 (M1), VB2 (M2), IBI, IBQ (otas)      [ gatebias ]─ VG (0.75 VDD) to the four gates
 ```
 
 The LNA is an inductively degenerated common-source stage with a cascode. A PMOS feedback device M2 senses
 the voltage across M1's drain resistor and drives M1's source, so a small Ls (0.3 nH) gives the 50 ohm match
-and M2's noise feedback stands for a degeneration about 1.5 times larger. The LNA's output current is
-AC-coupled into a single-balanced passive switch pair, whose drains are the virtual grounds of a fully
-differential TIA (two-stage Miller OTA, Rf = 2.07 kohm, Cf = 6.5 pF, Cin = 6 pF a side). A constant-gm
-cell sets M1's current from an rppd resistor that the code pins trim, and a second, fixed core biases M2
-and the OTA.
+and M2's noise feedback stands for a degeneration about 1.4 to 1.6 times larger. The LNA's output current is
+AC-coupled into the common node of four passive switches. Each LO phase is high for a quarter period, so
+exactly one switch conducts at a time and each channel takes the LNA current for half the period. The
+switch drains are the virtual grounds of two fully differential TIAs (two-stage Miller OTA with class-AB
+outputs, Rf = 3.16 kohm, Cf = 8.2 pF, Cin = 6 pF a side). A constant-gm cell sets M1's current from an rppd
+resistor that the code pins trim, a second, fixed core biases M2 and the OTAs, and a divider holds the
+switch gates' bias at 0.75 VDD.
 
 ## Ports
 
 | Port | Direction | Description |
 | --- | --- | --- |
 | RFIN | input | RF input, 50 ohm match at 2.40 to 2.48 GHz through the off-core Lg |
-| LOP, LON | input | differential LO, AC-coupled to the switch gates (1 pF each), biased at VDD inside |
-| BBP, BBN | output | differential baseband, each loaded by at most 2 pF |
+| LO0, LO90, LO180, LO270 | input | four 25% LO phases, each AC-coupled to one switch gate (1 pF), biased at 0.75 VDD inside |
+| BBIP, BBIN | output | in-phase differential baseband, each loaded by at most 2 pF |
+| BBQP, BBQN | output | quadrature differential baseband, each loaded by at most 2 pF |
 | D0, D1, D2, D3 | input | static trim code, D3 the most significant bit, code 8 = 1000 is the middle |
 | VDD | supply | 1.2 V nominal |
 | VSS | ground | |
@@ -43,29 +47,33 @@ Lg (10 nH) and Ls (0.3 nH) are off the drawn core, as bond-wire or package induc
 | Supply | 1.08 to 1.32 V |
 | Temperature | -40 to 85 C |
 | RF source | 50 ohm, 2.40 to 2.48 GHz |
-| LO | 2.440 GHz, two complementary 0 to 1.2 V trapezoids with 40 ps edges and 50% duty, each through 50 ohm |
-| LO start | once the supply and the TIA's output common mode have settled, from its mean level |
-| Baseband load | 2 pF on each of BBP and BBN |
+| LO | 2.440 GHz, four 0 to 1.2 V trapezoids of 25% duty at half height with 30 ps edges, a quarter period apart, each through 50 ohm |
+| LO start | once the supply and the TIAs' output common modes have settled, from its mean level (0.3 V) |
+| Baseband load | 2 pF on each baseband output |
 | Code pins | static, at VSS or VDD |
 
-An LO that runs before the TIA's common mode settles, or that starts from 0 V instead of its mean level, can
-take the switch gates above the 1.65 V that the thin-oxide devices allow.
+Each gate swings from about VG - 0.3 V to VG + 0.9 V (0.60 to 1.77 V at 1.2 V), with the switch sources at
+VDD/2. An LO that runs before the TIAs' common mode settles, or that starts from 0 V instead of its mean level,
+can take the switch gates above the 1.65 V that the thin-oxide devices allow.
 
 ## Trim
 
 The gain is set in production at the typical corner of the part in hand:
 
-1. Set code 8 and apply one tone at the LO frequency; read its baseband amplitude and compute the conversion
-   gain from the matched input voltage (half the source EMF).
+1. Set code 8 and apply one tone at the LO frequency; read the in-phase channel's baseband amplitude and
+   compute the conversion gain from the matched input voltage (half the source EMF).
 2. Pick the code whose offset in `trim/table.csv` brings that gain nearest to 33 dB.
 3. A reading that is missing, not a number, or so far from 33 dB that no code comes within 0.5 dB is
    an error and the part is rejected. The code is never clamped.
 
-The offsets come from the lna bench at tt (`make table`, generated by `trim/make_table.py`):
+The offsets come from the lna bench at the four corners and the seven crossings (`make table`, generated by
+`trim/make_table.py`). Each code's offset lies halfway between the largest and smallest offset that any
+corner gives it, so no corner's step is more than 0.47 dB from the table. The table of tt alone would leave
+the end codes 0.78 dB off at ff with bcs passives, 85 C and 1.32 V, where every step is smaller.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Offset (dB) | -4.13 | -3.64 | -3.16 | -2.65 | -2.16 | -1.63 | -1.10 | -0.53 | 0 | +0.60 | +1.20 | +1.83 | +2.43 | +3.08 | +3.72 | +4.36 |
+| Offset (dB) | -4.17 | -3.67 | -3.17 | -2.66 | -2.15 | -1.62 | -1.09 | -0.54 | 0 | +0.58 | +1.16 | +1.78 | +2.37 | +3.00 | +3.61 | +4.18 |
 
 In simulation the reading is the model's gain at code 8 (below), computed from block simulations at the same
 corner, and the whole receiver is then simulated on transistors at the code that the procedure picks.
@@ -75,77 +83,88 @@ corner, and the whole receiver is then simulated on transistors at the code that
 The Python model (`rxfe/model.py`) takes its parameters at each corner from block simulations that the trim
 bench runs at that corner:
 
-- The lna bench gives the RF current into the held-on switch per volt at the matched input, gm_rf, at every
-  code, and the look-back admittance of the held-on switch at the first, third and fifth LO harmonics.
+- The lna bench, with I+ held on and the other three switches off, gives the RF current into the held-on
+  switch per volt at the matched input, gm_rf, at every code; the look-back admittance of the held-on switch
+  at the first, third and fifth LO harmonics; and the noise current into the switch and the signal transfer
+  at three and five times the LO frequency.
 - The baseband bench drives the TIA from a noiseless resistor across its inputs, the translated source
-  resistance R = pi^2 / (2 sum G_k / k^2) from those admittances, and gives the transimpedance Zt, the
-  -3 dB corner and the output noise density at 1 MHz.
+  resistance R = 2 / sum(c_k^2 G_k) from those admittances (c_k the share of the RF current that the k-th
+  harmonic of the LO wave carries to baseband), and gives the transimpedance Zt, the -3 dB corner, the noise
+  gain and the output noise density at 1 MHz.
 
-The conversion gain is G = gm_rf · (2/pi) · Zt, and its value at code 8 is the trim's reading. The
-double-sideband noise factor at 1 MHz is F = F_LNA + N_bb / (2 G^2 k T0 Rs) with T0 = 290 K, F_LNA from the
-lna bench's `.noise` at the selected code and N_bb the baseband bench's output noise. The single-sideband
-figure is 3 dB above it. ngspice has no periodic noise analysis, so both noise figures are estimates.
+The conversion gain is G = gm_rf · (√2/π) · Zt, and its value at code 8 is the trim's reading. The
+double-sideband noise factor at 1 MHz is F = F_LNA + F_fold + N_bb / (2 G^2 k T0 Rs) with T0 = 290 K,
+F_LNA from the lna bench's `.noise` at the selected code and N_bb the baseband bench's output noise. F_fold
+is the noise current into the switch at 3 and 5 times the LO frequency, the source's own included, each
+weighted 1/k^2 against the source's noise current at the LO frequency. It counts the held-on switch's own
+noise at full weight and leaves out the harmonics above the fifth. The single-sideband figure is 3 dB above
+the DSB one. ngspice has no periodic noise analysis, so all noise figures are estimates.
 
 ## Results
 
-The extracted column comes from the `signoff run` of commit 217e251 made by `.ci/run` on a clean clone with
-an empty HOME (run E), with `lna`, `mixer` and `ota` extracted from their layouts (capacitance, fingers
-joined) and `bias` and `tia_fb` as schematics. The schematic column comes from `signoff sim` of every bench
-of `signoff/rxfe.toml` with `--schematic` on the working tree that became commit 217e251, with the same
-circuits and benches (run S). Lg is tuned for the drawn input, so the schematic's input is detuned by the
-same 10 nH and its untrimmed gain is about 2 dB lower. Each cell gives the worst figure and its corner, then
-the range over the four corners (tt, ss_cold, ss_hot, ff_cold) or the five mismatch samples at tt.
+Every figure comes from the `signoff run` of commit 783bbe2 made by `.ci/run` on a clean clone with an empty
+HOME (run C), with `lna`, `mixer` and `ota` extracted from their layouts (capacitance, fingers joined) and
+`bias`, `gatebias` and `tia_fb` as schematics. No schematic-only run was made of this version. The I and Q
+figures come from the same three tone phases.
 
-| Row | Limit | From | Extracted (run E) | Schematic (run S) |
-| --- | --- | --- | --- | --- |
-| Conversion gain after trim (dB) | 32 to 34 | transistors | 33.47 (ss_cold), 33.02 to 33.47 | 32.82 (ff_cold), 32.82 to 33.16 |
-| Gain after trim, five mismatch samples (dB) | 32 to 34 | transistors | 33.05 to 33.27 | 33.00 to 33.48 |
-| Untrimmed gain at code 8, tt (dB) | 32 to 34 | transistors | 33.02 | 31.13 (missed) |
-| Untrimmed gain at code 8 (dB) | 29.5 to 36.5 | transistors | 32.49 (ss_hot), 32.49 to 33.22 | 30.71 (ss_hot), 30.71 to 31.18 |
-| Model's reading at code 8 (dB) | 29.5 to 36.5 | model | 32.23 (ss_hot), 32.23 to 33.08 | 30.35 (ss_cold), 30.35 to 31.01 |
-| Model gain minus transistor gain (dB) | at most 1 | model and transistors | 0.36 (ss_cold), 0.15 to 0.36 | 0.44 (ss_cold), 0.17 to 0.44 |
-| Trim yield, five samples | 1 | model | 1 | 1 |
-| DSB noise figure at 1 MHz (dB, estimate) | at most 7 | model | 5.90 (ss_hot), 4.06 to 5.90 | 5.91 (ss_hot), 4.22 to 5.91 |
-| SSB noise figure at 1 MHz (dB, estimate) | | model | 8.91 (ss_hot), 7.07 to 8.91 | 8.92 (ss_hot), 7.23 to 8.92 |
-| LNA noise figure, code 8 (dB, estimate) | at most 4.5 | transistors | 3.60 (ss_hot), 2.36 to 3.60 | 4.24 (ss_hot), 2.86 to 4.24 |
-| LNA noise figure, selected code (dB, estimate) | at most 4.5 | transistors | 3.41 (ss_hot), 2.36 to 3.41 | 3.40 (ss_hot), 2.43 to 3.40 |
-| S11, 2.40 to 2.48 GHz, selected code (dB) | at most -7 | transistors | -18.7 (ss_hot), -22.2 to -18.7 | -8.6 (ss_cold), -10.3 to -8.6 |
-| Trim reach down / up (dB) | at least 3.5 each | transistors | 3.69 / 3.96 (ff_cold) | 3.53 / 4.04 (ff_cold) |
-| Largest trim step (dB) | at most 0.7 | transistors | 0.65 (tt), 0.61 to 0.65 | 0.65 (tt), 0.61 to 0.65 |
-| OTA differential phase margin (deg) | at least 55 | transistors | 87.3 (ff_cold), 87.3 to 98.5 | 86.6 (ff_cold), 86.6 to 98.1 |
-| OTA common-mode phase margin (deg) | at least 55 | transistors | 73.1 (ff_cold), 73.1 to 79.9 | 73.4 (ff_cold), 73.4 to 80.3 |
-| OTA common-mode margin at ff, 85 C, 1.08 V (deg) | at least 55 | transistors | 60.8 | 60.7 |
-| Start-up ratio | 0.95 to 1.05 | transistors | 1.000 at every corner | 1.000 at every corner |
-| Power, code 8, tt (mW) | at most 6 | transistors | 5.28 | 5.28 |
-| Input 1 dB compression, tt (dBm, stretch) | at least -30 | transistors | -23.1 | -21.0 |
-| Largest switch VGS / VGD (V) | at most 1.65 | transistors | 1.28 / 1.28 (ff_cold) | 1.29 / 1.29 (ff_cold) |
-| Chain settling over the last 50 ns (dB) | at most 0.05 | transistors | 0.0015 (ss_hot) | 0.0016 (ss_hot) |
-| LNA loop, least distance of T from -1 | at least 0.5 | transistors | 0.84 (ss_cold), 0.84 to 0.85 | 0.80 (ss_cold), 0.80 to 0.82 |
-| Ls ratio (stretch 1.5) | at least 1.3 | transistors | 1.48 (ss_hot), 1.48 to 1.57 | 1.41 (ss_hot), 1.41 to 1.50 |
-| Noise feedback, Re(Zin) closed over open | at least 1.2 | transistors | 1.11 (ss_hot), 1.11 to 1.16 (missed) | 1.09 (ss_hot), 1.09 to 1.13 (missed) |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
+| --- | --- | --- | --- | --- | --- |
+| Conversion gain after trim, I (dB) | 32 to 34 | 32.43 | 32.27 | 32.17 | 32.88 |
+| Conversion gain after trim, Q (dB) | 32 to 34 | 32.43 | 32.27 | 32.17 | 32.88 |
+| Image rejection (dB) | at least 30 | 75.7 | 71.1 | 73.3 | 88.7 |
+| I/Q gain error (dB) |  | -0.0024 | -0.0037 | -0.0031 | -0.0006 |
+| I/Q phase error (deg) |  | -0.010 | -0.020 | -0.013 | -0.001 |
+| Model's reading at code 8 (dB) | 29.5 to 36.5 | 33.41 | 34.58 | 33.30 | 33.24 |
+| Selected code |  | 7 | 5 | 7 | 8 |
+| Model gain minus transistor gain, I (dB) | at most 1 | 0.42 | 0.53 | 0.52 | 0.36 |
+| Model gain minus transistor gain, Q (dB) |  | 0.42 | 0.54 | 0.53 | 0.36 |
+| Gain at code 8, untrimmed, I (dB) | 29.5 to 36.5; 32 to 34 at tt | 32.99 | 34.03 | 32.77 | 32.88 |
+| Gain at code 8, untrimmed, Q (dB) |  | 32.98 | 34.02 | 32.77 | 32.88 |
+| DSB noise figure at 1 MHz, with folding (dB, model estimate) | at most 7 | 5.53 | 5.18 | 6.48 | 4.16 |
+| DSB noise figure without folding (dB, model estimate) |  | 5.36 | 5.00 | 6.30 | 4.00 |
+| SSB noise figure (dB, model estimate) |  | 8.54 | 8.19 | 9.49 | 7.17 |
+| Folded term of F |  | 0.143 | 0.130 | 0.179 | 0.094 |
+| Baseband share of F |  | 1.30 | 1.21 | 1.85 | 0.73 |
+| OTA input noise at 1 MHz (nV/sqrt(Hz)) |  | 4.57 | 4.27 | 5.63 | 3.51 |
+| LNA noise figure, code 8 (dB, estimate) | at most 4.5 | 3.11 | 2.45 | 3.63 | 2.50 |
+| LNA noise figure, selected code (dB, estimate) | at most 4.5 | 3.28 | 2.92 | 3.84 | 2.50 |
+| S11, 2.40 to 2.48 GHz, selected code (dB) | at most -7 | -18.8 | -20.9 | -16.9 | -22.5 |
+| Trim reach down (dB) | at least 3.5 | 4.49 | 4.57 | 4.63 | 4.31 |
+| Trim reach up (dB) | at least 3.5 | 4.52 | 4.21 | 4.40 | 4.34 |
+| Largest trim step (dB) | at most 0.7 | 0.67 | 0.63 | 0.65 | 0.65 |
+| OTA differential phase margin (deg) | at least 55 | 72.7 | 76.6 | 78.8 | 63.4 |
+| OTA common-mode phase margin (deg) | at least 55 | 81.2 | 79.4 | 77.5 | 79.3 |
+| Start-up ratio | 0.95 to 1.05 | 1.0003 | 1.0000 | 1.0001 | 1.0001 |
+| Chain settling over the last 50 ns (dB) | at most 0.05 | 0.0041 | 0.0152 | 0.0159 | 0.0012 |
+| Power, code 8, both channels (mW) | at most 6 | 5.40 |  |  |  |
+| Largest switch VGS (V) | at most 1.65 | 1.20 | 1.17 | 1.15 | 1.23 |
+| Largest switch VGD (V) | at most 1.65 | 1.20 | 1.16 | 1.15 | 1.23 |
+| LNA loop, least distance of T from -1 | at least 0.5 | 0.85 | 0.86 | 0.85 | 0.85 |
+| VB1 follower loop, impedance peaking | at most 1.3 | 1.19 | 1.20 | 1.21 | 1.17 |
+| Ls ratio (stretch 1.5) | at least 1.3 | 1.49 | 1.41 | 1.44 | 1.56 |
+| Noise feedback, Re(Zin) closed over open | at least 1.2 | 1.12 | 1.10 | 1.10 | 1.15 |
+| TIA -3 dB corner (MHz) |  | 4.79 | 3.87 | 3.87 | 6.11 |
+| Translated source resistance (ohm) |  | 1126 | 1195 | 1309 | 1005 |
+| TIA transimpedance (ohm) |  | 3133 | 3434 | 3434 | 2833 |
+| Baseband output noise at 1 MHz (nV/sqrt(Hz)) |  | 31.0 | 29.4 | 35.9 | 24.5 |
+| Table error at code 0 / 15 (dB) |  | 0.32 / -0.34 | 0.40 / -0.04 | 0.46 / -0.22 | 0.14 / -0.16 |
+| Gain after trim, five mismatch samples at tt, I / Q (dB) | 32 to 34 | 32.41 to 32.79 / 32.34 to 32.78 | | | |
+| Image rejection, five mismatch samples (dB) | at least 30 | 47.7 to 62.8 | | | |
+| Trim yield, five samples (model) | 1 | 1 | | | |
+| Input 1 dB compression, both channels (dBm) | at least -24 (stretch -30) | -20.2 | | | |
+| OTA margins at ff, 85 C, 1.08 V (deg) | at least 55 | 72.6 / 91.3 | | | |
 
-Every row of run E is met except two. The noise-feedback ratio is missed at every corner and stays listed
-in `signoff/pending`, because about 16 ohm of the 45 ohm input resistance is the loss of Lg and Ls, which
-does not scale with the feedback (three recorded attempts in `doc/failures.md`). The stretch Ls ratio of
-1.5 is missed at ss_hot (1.48). The trim picked code 8 at tt and ff_cold and code 9 at ss_cold and ss_hot.
+Every row of run C is met except the noise-feedback ratio, which is out of reach with three recorded attempts
+and stays listed in `signoff/pending` with its best figure. The stretch Ls ratio of 1.5 is missed at three
+corners. Over the five mismatch samples at tt the trimmed gain is 32.41 to 32.79 dB (I) and 32.34 to 32.78 dB (Q), and the
+image rejection 47.7 to 62.8 dB. The compression point at tt is -20.2 dBm with both channels running, and the LNA's
+RF current into the switches compresses first.
 
-The model's other figures at the selected code (run E, trim bench):
-
-| Figure | tt | ss_cold | ss_hot | ff_cold |
-| --- | --- | --- | --- | --- |
-| Reading at code 8 (dB) / code | 32.84 / 8 | 32.50 / 9 | 32.23 / 9 | 33.08 / 8 |
-| Translated source resistance, across the IF nodes (ohm) | 573 | 736 | 704 | 501 |
-| TIA transimpedance at 1 kHz (ohm) | 2006 | 2200 | 2193 | 1820 |
-| TIA -3 dB corner (MHz) | 5.00 | 4.55 | 4.09 | 6.55 |
-| Baseband output noise at 1 MHz (nV/sqrt(Hz)) | 32.1 | 25.3 | 35.2 | 25.9 |
-| Noise gain of the OTA's input noise | 8.0 | 7.0 | 7.2 | 8.3 |
-| OTA share of the baseband noise | 94% | 91% | 93% | 93% |
-
-The OTA's input pair and its PMOS loads make nine tenths of the baseband noise, flicker noise included at
-1 MHz, and the feedback resistors the rest. The model reads the gain 0.15 to 0.36 dB low. The commutation
-bench (`make review`) splits that at tt: the RF current into the pair while it commutates is 33.2 mA/V
-against 34.4 mA/V held, and the DC current into the TIA is 0.652 of the RF current against the model's 2/pi
-less the 3% that the translated source takes.
+The OTA's input pair and its loads make about nine tenths of the baseband noise, flicker noise included at
+1 MHz, and the feedback resistors the rest. The model reads the gain 0.36 to 0.53 dB above the transistors.
+With 25% phases the commutating RF transfer at code 8 is 0.92 of the held switch's (0.96 with the in-phase
+receiver's 50% pair), because the switches up-convert part of the baseband current to the LO harmonics, which
+the held-switch bench does not see.
 
 ## Trim yield
 
