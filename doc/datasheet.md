@@ -169,24 +169,28 @@ the held-switch bench does not see.
 ## Trim yield
 
 `make yield` ran 30 fixed-seed mismatch samples at tt through the block simulations and the model on the
-same clone as run E. Every sample was trimmed into the window, a yield of 30 of 30 (1.000). The readings
-at code 8 spread from 31.82 to 33.97 dB (sigma 0.54 dB), the codes picked from 6 to 10, and the model's
-trimmed gain from 32.72 to 33.29 dB. The five samples of run E, trimmed on transistors, read 33.05 to
-33.27 dB. The samples are listed in `doc/plots/trim_yield.csv`.
+same clone as run C. Two samples (12 and 21) gave no figures: the lna bench's operating point stopped with
+"timestep too small" there, a failure that was not traced. The other 28 were all trimmed into the window.
+Their readings at code 8 spread from 32.54 to 34.97 dB (sigma 0.56 dB), the codes picked from 4 to 9, and
+the model's trimmed gain from 32.71 to 33.28 dB. The five samples of run C, trimmed on transistors, read 32.41
+to 32.79 dB (I) and 32.34 to 32.78 dB (Q). They are listed in `doc/plots/trim_yield.csv`, which `doc/plots.py`
+writes.
 
 ## Plots
 
-The plots are drawn by `doc/plots.py` (`make plots`) from run E and the yield run above.
+The plots are drawn by `doc/plots.py` from run C alone, because the yield run above has two samples with
+no figures and the script fails on a missing figure (`python3 doc/plots.py build/signoff/rxfe --run ...`
+without `--yield`).
 
 | Plot | |
 | --- | --- |
-| ![S11](plots/s11.png) | S11 at code 8 at the four corners, 2.0 to 2.8 GHz |
+| ![S11](plots/s11.png) | S11 at code 8 at the four corners, 2.0 to 2.8 GHz, I+ held on |
 | ![Gain against code](plots/gain_code.png) | the model's conversion gain at every code, and the transistor gain at the selected code |
 | ![LNA NF against code](plots/nf_code.png) | LNA noise figure at every code |
-| ![Baseband](plots/baseband.png) | TIA transimpedance from the translated source |
+| ![Baseband](plots/baseband.png) | TIA transimpedance from the translated source of the 25% pair |
 | ![OTA loop gain](plots/ota_loop.png) | OTA differential and common-mode loop gain |
-| ![Trimmed gain](plots/trim_samples.png) | trimmed gain of the mismatch samples, transistors and model |
+| ![Trimmed gain](plots/trim_samples.png) | trimmed gain of the five mismatch samples of run C, transistors |
 | ![Layout](plots/layout.png) | the drawn core: lna, mixer and ota at one scale |
 
-At ss_hot the LNA's noise figure passes 4.5 dB below code 4 (5.5 dB at code 0). Only a part whose reading
-at code 8 is about 2 dB above the corner's would pick such a code there.
+At ss_hot the LNA's noise figure reaches 4.53 dB at code 4 and 5.60 dB at code 0 (run C). Only a part whose
+reading at code 8 is about 1.9 dB above the corner's 33.30 dB would pick code 4 there.
