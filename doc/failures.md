@@ -381,3 +381,10 @@ joined and the schematic bias, gatebias and tia_fb, at tt unless marked.
   iterations and steps. Fix: hints near the live state for the squarer, the VB1 follower, the three cores'
   resistors, the cascode gate and the gate bias, with the 4 uA gate bias and the 6 uA cascode-gate divider;
   the reference converges at the four corners and the seven crossings (`signoff sim` of the startup bench).
+
+## Yield run
+
+- **Two mismatch samples gave no figures.** `make yield` on the clone of commit 783bbe2 ran 30 samples at tt;
+  in samples 12 and 21 the lna bench's operating point stopped with "timestep too small", so the model bench
+  printed nothing for them. The cause was not traced. The other 28 were trimmed into the window (see the
+  datasheet), and the five samples that CI runs all completed.
