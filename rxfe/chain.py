@@ -75,6 +75,12 @@ def figures(text):
 OUTPUTS = ("ip", "in", "qp", "qn")
 
 
+def rf_current_a(text):
+    """Amplitude of the switches' RF current: the mean of the three-phase amplitudes of its projections on
+    the LO's cosine and sine ('rf_cos_N', 'rf_sin_N'), each of which carries the whole amplitude."""
+    return sum(threephase.amplitude(readings(text, kind), PHASES) for kind in ("rf_cos", "rf_sin")) / 2
+
+
 def stage_figures(text):
     """What each stage does at the run's level: the LNA's RF current into the switches, the I channel's
     baseband per RF current (switches and TIA), the OTA outputs' largest current and their headroom.
@@ -84,7 +90,7 @@ def stage_figures(text):
     """
     input_amplitude = read_figures(text, ["input_amplitude_v"])["input_amplitude_v"]
     supply = read_figures(text, ["supply_v"])["supply_v"]
-    rf_current = sum(threephase.amplitude(readings(text, kind), PHASES) for kind in ("rf_cos", "rf_sin")) / 2
+    rf_current = rf_current_a(text)
     baseband = threephase.amplitude(readings(text, "bbi"), PHASES)
     currents = read_figures(text, [f"ota_out_{name}_{phase}" for name in OUTPUTS for phase in PHASES])
     highs = read_figures(text, [f"out_max_{name}_{phase}" for name in OUTPUTS for phase in PHASES])
@@ -105,20 +111,14 @@ INJECTED_A = 10e-6
 def commutation_figures(text):
     """Held-switch model's factors as the commutating receiver shows them, from the commutation bench's log.
 
-    The RF current is the fundamental of the four switch currents, projected on the LO's cosine and sine;
-    across the three tone phases each projection carries the whole amplitude, and their mean is taken. The
-    baseband current is the I pair's difference. The injected
-    runs drive +10 uA and then -10 uA into IFIP (out of IFIN), a differential current of twice that.
+    The RF current is the fundamental of the four switch currents (rf_current_a). The baseband current is
+    the I pair's difference. The injected runs drive +10 uA and then -10 uA into IFIP (out of IFIN), a
+    differential current of twice that.
     """
-    names = [f"{kind}_{phase}" for kind in ("bb", "idc", "rf_cos", "rf_sin") for phase in PHASES]
-    figures = read_figures(text, names + ["input_amplitude_v", "injected_bb_plus", "injected_bb_minus"])
-
-    def amplitude(kind):
-        return threephase.amplitude([figures[f"{kind}_{phase}"] for phase in PHASES], PHASES)
-
-    rf_current = (amplitude("rf_cos") + amplitude("rf_sin")) / 2
-    baseband_current = amplitude("idc")
-    baseband = amplitude("bb")
+    figures = read_figures(text, ["input_amplitude_v", "injected_bb_plus", "injected_bb_minus"])
+    rf_current = rf_current_a(text)
+    baseband_current = threephase.amplitude(readings(text, "idc"), PHASES)
+    baseband = threephase.amplitude(readings(text, "bb"), PHASES)
     injected = (figures["injected_bb_plus"] - figures["injected_bb_minus"]) / 2
     return {
         "rf_transfer_s": rf_current / figures["input_amplitude_v"],
