@@ -35,7 +35,7 @@ CLQN bbqn 0 2p
 set noaskquit
 option method=gear reltol=1e-4
 save v(bbip) v(bbin) v(bbqp) v(bbqn) v(xdut.rf) v(ifip) v(ifin) v(ifqp) v(ifqn) v(vg)
-+ v(xdut.xmixi.gp) v(xdut.xmixi.gn) v(xdut.xmixq.gp) v(xdut.xmixq.gn)
++ v(xdut.xquad.g0) v(xdut.xquad.g180) v(xdut.xquad.g90) v(xdut.xquad.g270)
 + i(VDD) i(VML) i(VMI) i(VMQ) i(VMB) i(VMG) i(VMIP) i(VMIN) i(VMQP) i(VMQN) i(VOIP) i(VOIN) i(VOQP) i(VOQN)
 let stop = 300e-9
 let start = stop - 20/2.44e9
@@ -102,14 +102,14 @@ foreach ph 0 120 240
 
   * SWITCH STRESS AND GATE LEVELS
   * Source at the common RF node, drain at the switch's own IF node.
-  let gs_ip = v(xdut.xmixi.gp) - v(xdut.rf)
-  let gs_in = v(xdut.xmixi.gn) - v(xdut.rf)
-  let gs_qp = v(xdut.xmixq.gp) - v(xdut.rf)
-  let gs_qn = v(xdut.xmixq.gn) - v(xdut.rf)
-  let gd_ip = v(xdut.xmixi.gp) - v(ifip)
-  let gd_in = v(xdut.xmixi.gn) - v(ifin)
-  let gd_qp = v(xdut.xmixq.gp) - v(ifqp)
-  let gd_qn = v(xdut.xmixq.gn) - v(ifqn)
+  let gs_ip = v(xdut.xquad.g0) - v(xdut.rf)
+  let gs_in = v(xdut.xquad.g180) - v(xdut.rf)
+  let gs_qp = v(xdut.xquad.g90) - v(xdut.rf)
+  let gs_qn = v(xdut.xquad.g270) - v(xdut.rf)
+  let gd_ip = v(xdut.xquad.g0) - v(ifip)
+  let gd_in = v(xdut.xquad.g180) - v(ifin)
+  let gd_qp = v(xdut.xquad.g90) - v(ifqp)
+  let gd_qn = v(xdut.xquad.g270) - v(ifqn)
   meas tran vgs_ip_$ph max gs_ip
   meas tran vgs_in_$ph max gs_in
   meas tran vgs_qp_$ph max gs_qp
@@ -118,8 +118,8 @@ foreach ph 0 120 240
   meas tran vgd_in_$ph max gd_in
   meas tran vgd_qp_$ph max gd_qp
   meas tran vgd_qn_$ph max gd_qn
-  meas tran gate_high_$ph max v(xdut.xmixi.gp) from=$&start to=$&stop
-  meas tran gate_low_$ph min v(xdut.xmixi.gp) from=$&start to=$&stop
+  meas tran gate_high_$ph max v(xdut.xquad.g0) from=$&start to=$&stop
+  meas tran gate_low_$ph min v(xdut.xquad.g0) from=$&start to=$&stop
   meas tran gate_bias_$ph avg v(vg) from=$&start to=$&stop
 end
 

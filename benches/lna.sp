@@ -29,11 +29,11 @@ set noaskquit
 
 * NOISE AND MATCH AT THE CODE
 op
-let vgs_on = v(xdut.xmixi.gp) - v(xdut.rf)
+let vgs_on = v(xdut.xquad.g0) - v(xdut.rf)
 let vgs_off = vector(3)
-let vgs_off[0] = v(xdut.xmixi.gn) - v(xdut.rf)
-let vgs_off[1] = v(xdut.xmixq.gp) - v(xdut.rf)
-let vgs_off[2] = v(xdut.xmixq.gn) - v(xdut.rf)
+let vgs_off[0] = v(xdut.xquad.g180) - v(xdut.rf)
+let vgs_off[1] = v(xdut.xquad.g90) - v(xdut.rf)
+let vgs_off[2] = v(xdut.xquad.g270) - v(xdut.rf)
 let vgs_off_max = vecmax(vgs_off)
 echo "switch_on_vgs_v = $&vgs_on"
 echo "switch_off_vgs_v = $&vgs_off_max"

@@ -37,4 +37,4 @@ for name, value in lna.folding(text, harmonic_summaries, lna.MIDDLE_CODE).items(
 for harmonic, summary in harmonic_summaries.items():
     contributions, total = noise.read_summary(summary)
     outside = noise.share_outside(contributions, total, lna.BASEBAND_CELLS)
-    print(f"folded_share_switch_i_h{harmonic} = {lna.noise_shares(summary, devices)['switch_i'] / outside:.4g}")
+    print(f"folded_share_switches_h{harmonic} = {lna.noise_shares(summary, devices)['switches'] / outside:.4g}")

@@ -18,8 +18,7 @@ R1 mid B {2*3.14159265*2.44e9*l/10}
 Xlg RFIN in rxfe_inductor l=10n             ; tunes the drawn input at 2.44 GHz, 16 ohm of loss with Ls
 Xls src VSS rxfe_inductor l=0.3n             ; degeneration, multiplied by the noise feedback
 Xlna in src rf vb1 vb2 VDDL VSS lna
-Xmixi rf LO0 LO180 SWIP SWIN VG0 VG180 VSS mixer
-Xmixq rf LO90 LO270 SWQP SWQN VG90 VG270 VSS mixer
+Xquad rf LO0 LO90 LO180 LO270 SWIP SWIN SWQP SWQN VG0 VG90 VG180 VG270 VSS mixer_quad
 Xotai IFIP IFIN OUTIP OUTIN CMIP CMIN ibi VDDI VSS ota
 Xotaq IFQP IFQN OUTQP OUTQN CMQP CMQN ibq VDDQ VSS ota
 Xfbi IFIP IFIN BBIP BBIN VSS tia_fb

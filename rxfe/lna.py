@@ -46,10 +46,10 @@ def figures(text, summary):
 
 # NOISE SHARES
 # Each group is matched against the device paths in the noise summary; the rest is what none of them takes.
-# Each switch group is a whole pair cell, its gate-bias resistors included. The I pair holds the
-# switch that is on.
+# The switch group is the whole quad, its gate-bias resistors included; of its devices only the held-on
+# I+ switch conducts.
 SCHEMATIC_DEVICES = {"m1": ["xm1"], "cascode": ["xm3"], "m2": ["xm2"], "rd": ["xrd"]}
-CELL_GROUPS = {"switch_i": ".xmixi.", "switch_q": ".xmixq.", "lg_loss": ".xlg.", "ls_loss": ".xls."}
+CELL_GROUPS = {"switches": ".xquad.", "lg_loss": ".xlg.", "ls_loss": ".xls."}
 
 # An extracted LNA names its devices anew, so they are told apart by their model and gate net.
 LNA_TRANSISTORS = {"m1": ("sg13_lv_nmos", "gate"), "cascode": ("sg13_lv_nmos", "casc"), "m2": ("sg13_lv_pmos", "sense")}

@@ -87,14 +87,14 @@ def test_top_code_figures():
 
 
 def grouped_summary():
-    """Output noise of 1 V/sqrt(Hz): M1 0.4, cascode 0.1, I pair 0.2 (two units), Q pair 0.05, Lg 0.15,
+    """Output noise of 1 V/sqrt(Hz): M1 0.4, cascode 0.1, switches 0.25 (three units), Lg 0.15,
     OTA the rest."""
     parts = {
         "n.xdut.xlna.xm1.nsg13_lv_nmos": 0.4,
         "n.xdut.xlna.xm3.nsg13_lv_nmos": 0.1,
-        "n.xdut.xmixi.xma1.nsg13_lv_nmos": 0.1,
-        "n.xdut.xmixi.x3.nsg13_lv_nmos": 0.1,
-        "n.xdut.xmixq.xma1.nsg13_lv_nmos": 0.05,
+        "n.xdut.xquad.xmipa.nsg13_lv_nmos": 0.1,
+        "n.xdut.xquad.x3.nsg13_lv_nmos": 0.1,
+        "n.xdut.xquad.xmqpa.nsg13_lv_nmos": 0.05,
         "r.xdut.xlg.r1": 0.15,
         "n.xdut.xotai.xm1a.nsg13_lv_nmos": 0.1,
     }
@@ -108,8 +108,7 @@ def test_noise_shares_known_answer():
     shares = lna.noise_shares(grouped_summary())
     assert shares["m1"] == pytest.approx(0.4)
     assert shares["cascode"] == pytest.approx(0.1)
-    assert shares["switch_i"] == pytest.approx(0.2)
-    assert shares["switch_q"] == pytest.approx(0.05)
+    assert shares["switches"] == pytest.approx(0.25)
     assert shares["lg_loss"] == pytest.approx(0.15)
     assert shares["m2"] == 0.0 and shares["rd"] == 0.0 and shares["ls_loss"] == 0.0
     assert shares["rest"] == pytest.approx(0.1)

@@ -117,7 +117,7 @@ def test_the_receivers_own_top_level():
     top = (Path(__file__).parent.parent / "circuits" / "rxfe.spice").read_text()
     probed = with_probed_lna(top)
     assert len(re.findall(r"(?im)^xlna\s.*\slna_probed\s*$", probed)) == 1
-    assert "Xmixi rf LO0 LO180" in probed and "Xmixq rf LO90 LO270" in probed
+    assert "Xquad rf LO0 LO90 LO180 LO270" in probed
     text, ls = with_ls_parameter(probed)
     assert ls == pytest.approx(0.3e-9)
     assert "{ls_search}" in text
