@@ -140,9 +140,9 @@ and the start-up ratio 1.000 at every crossing.
 The trim bench was run once at that crossing outside CI (`signoff sim signoff/rxfe.toml trim --corner ff_cold
 --at temp=85` on the working tree that became commit 2c9f51e, whose circuits differ from run C's only in the
 bias cell's cascode-gate divider current). The model read 32.47 dB at code 8 and picked code 9, and the
-transistors gave 32.66 dB (I) and 32.66 dB (Q) there, with a DSB figure of 5.50 dB. The table's offsets at
-The table overstated the steps to codes 0 and 15 by 0.46 and 0.32 dB at that corner (table errors of -0.46 and
-+0.32 dB), so a part that needs an end code there still lands within 33 +- 1 dB.
+transistors gave 32.66 dB (I) and 32.66 dB (Q) there, with a DSB figure of 5.50 dB. At that crossing the table's offsets for
+codes 0 and 15 were off by -0.46 and +0.32 dB against the model's own steps, so a part that needs an end code
+there still lands within 33 +- 1 dB.
 
 The noise feedback sets a good part of the match. With M2's gate AC-grounded, the Ls that gives the same
 Re(Zin) is 1.41 to 1.56 times the design's 0.3 nH at code 8 (row `ls_ratio`, at least 1.3). Re(Zin) closed
