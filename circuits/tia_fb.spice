@@ -1,8 +1,17 @@
 .subckt tia_fb INP INN OUTP OUTN VSS
 
 * FEEDBACK
-XRF1 OUTP INN VSS rppd w=2u l=24.6u b=0                  ; 3.16 kohm sets 33 dB at the middle code with the 25% LO
-XRF2 OUTN INP VSS rppd w=2u l=24.6u b=0
+* Each Rf is four units in series, interdigitated with the other side's in the layout. The units are
+* written out because LVS compares the joined length; 5.945 um a unit, with the three extra pairs of end
+* contacts, gives the 3.21 kohm (tt) of one 24.6 um device within 0.03%.
+XRF1A OUTP RF1A VSS rppd w=2u l=5.945u b=0             ; 3.16 kohm a side sets 33 dB at the middle code with the 25% LO
+XRF1B RF1A RF1B VSS rppd w=2u l=5.945u b=0
+XRF1C RF1B RF1C VSS rppd w=2u l=5.945u b=0
+XRF1D RF1C INN VSS rppd w=2u l=5.945u b=0
+XRF2A OUTN RF2A VSS rppd w=2u l=5.945u b=0
+XRF2B RF2A RF2B VSS rppd w=2u l=5.945u b=0
+XRF2C RF2B RF2C VSS rppd w=2u l=5.945u b=0
+XRF2D RF2C INP VSS rppd w=2u l=5.945u b=0
 XCF1A OUTP INN cap_cmim w=52.3u l=52.3u m=1              ; 8.2 pF in two units, each under the kit's 8 pF:
 XCF1B OUTP INN cap_cmim w=52.3u l=52.3u m=1              ; 5 MHz with the OTA's own pole at the noise gain
 XCF2A OUTN INP cap_cmim w=52.3u l=52.3u m=1              ; of the 1.15 kohm source, not Rf alone (6.1 MHz)
@@ -11,10 +20,4 @@ XCF2B OUTN INP cap_cmim w=52.3u l=52.3u m=1
 * RF RETURN
 XCI1 INP VSS cap_cmim w=63u l=63u m=1                    ; 6 pF, 11 ohm at 2.44 GHz
 XCI2 INN VSS cap_cmim w=63u l=63u m=1
-
-* WIRE LOADS
-XCW1 INP VSS cparasitic c=10f
-XCW2 INN VSS cparasitic c=10f
-XCW3 OUTP VSS cparasitic c=10f
-XCW4 OUTN VSS cparasitic c=10f
 .ends tia_fb
