@@ -32,6 +32,11 @@ build/gds/%.gds: layout/%.py
 build/extracted/%.spice: build/gds/%.gds circuits/%.spice signoff/%.toml
 	signoff extract signoff/$*.toml $*
 
+# The quad's own configuration extracts wire resistance for its on-resistance rows (finding D3); the
+# receiver simulates the same GDS extracted with capacitance only.
+build/extracted/mixer_quad.spice: build/gds/mixer_quad.gds circuits/mixer_quad.spice signoff/mixer_quad.toml
+	signoff extract -D parasitics=c signoff/mixer_quad.toml mixer_quad
+
 build/merged/%.spice: build/extracted/%.spice rxfe/merge.py
 	python3 -m rxfe.merge $< $@
 

@@ -34,7 +34,7 @@ BAND_GHZ = (2.40, 2.48)
 LIMITS = ROOT / "signoff" / "rxfe.limits.toml"
 SIZE = (6.4, 4.2)  # inches at 100 dpi
 
-CELLS = ("lna", "mixer", "ota")
+CELLS = ("lna", "mixer_quad", "ota", "tia_fb")
 LAYERS = {
     "Activ": "tab:green",
     "GatPoly": "tab:red",

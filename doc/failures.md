@@ -388,3 +388,29 @@ joined and the schematic bias, gatebias and tia_fb, at tt unless marked.
   in samples 12 and 21 the lna bench's operating point stopped with "timestep too small", so the model bench
   printed nothing for them. The cause was not traced. The other 28 were trimmed into the window (see the
   datasheet), and the five samples that CI runs all completed.
+
+## Drawn tia_fb
+
+- **Wiring resistance in Rf.** The first drawing had single Via1 cuts, 0.3 um Metal1 risers and 2x2 via
+  stacks. A one-off extraction with wire resistance showed 68 ohm (2.1%) added to each Rf, which a
+  capacitance-only netlist never shows. Fix: full-width risers, eight cuts at each link end, 4x3 stacks at the
+  port ends and 1 um Metal2 links, which leave 17.5 ohm (0.54%) a side and 0.01% between the sides.
+- **Metal2 minimum area.** The single-cut Metal1 to Metal3 via at the VSS tie failed M2.d. Fix: a Metal2 pad.
+- **One Rf device against four drawn units.** LVS joins series units and compares the total length, so one
+  24.6 um device failed by 3.3%, and one 23.78 um device matched but simulated 3.3% low, because four units
+  have three more pairs of end contacts. Fix: the schematic lists the four units, 5.945 um each, which give the
+  old device's 3.21 kohm at tt within 0.03% (-0.5% to +0.6% at the corners, row rf_split).
+- **via_stack sizes.** The kit's via_stack PCell raises a TypeError when vn_columns and vn_rows come as
+  strings, unlike the other PCell parameters. They are given as integers.
+
+## Drawn switch quad
+
+- **RF bus short of the outer gate risers.** In the first drawing the RF bus ended at the I+ units' RF vias,
+  so I+'s gate crossed no RF wire and coupled 0.38 fF to RF against 0.80 to 0.89 fF for the other three
+  (capacitance-only extraction). Fix: the RF bus runs past the outer risers, so all eight cross it.
+- **Gate couplings set by the track order.** The first order of the Metal5 feeds ran I+ and Q+ side by side,
+  and the couplings between adjacent phases came out 2.56, 1.20, 0.93 and 0.12 fF. Fix: the order I-, I+ |
+  Q-, Q+ at 2 um, with the short steps out to the feeds on Metal4; every bus keeps four crossings, and the
+  couplings are 1.05 to 1.75 fF.
+- **IF via resistance.** With 2x2 via arrays each unit's IF path was 3.2 ohm, mostly cuts at 9 ohm each.
+  Fix: 3x3 arrays and 1.2 um wires, 1.8 ohm a path, and Ron at tt from 87.2 to 86.3 ohm.
