@@ -24,6 +24,20 @@ CLIN bbin 0 2p
 CLQP bbqp 0 2p
 CLQN bbqn 0 2p
 
+* LIVE-STATE HINTS
+* Every operating point of this bench, one a code, needed source stepping, and in two of 30 mismatch
+* samples at tt it failed at one code and fell back to a transient operating point, which stopped with
+* "timestep too small". With these hints near the live state, as in the startup bench, Newton converges
+* directly and the figures are unchanged.
+.nodeset v(xdut.xbias.na1)=0.46 v(xdut.xbias.na2)={vdd-0.53}
+.nodeset v(xdut.xbias.nc1)=0.46 v(xdut.xbias.nc2)={vdd-0.53}
+.nodeset v(xdut.xbias.nb1)=0.3 v(xdut.xbias.nb2)={vdd-0.57} v(xdut.xbias.rx)=0.75
+.nodeset v(xdut.xbias.nq1)={vdd-0.35} v(xdut.xbias.nq2)={vdd-0.7} v(xdut.xbias.nq3)={vdd-0.35}
+.nodeset v(xdut.xbias.nsa)=0.33 v(xdut.xbias.nsb)=0.56 v(xdut.vb1)=0.5
+.nodeset v(xdut.xbias.ra0)=0.25 v(xdut.xbias.rc)=0.25 v(xdut.xbias.rb)=0.07 v(xdut.xbias.cas)={0.84*vdd}
+.nodeset v(bbip)={vdd/2} v(bbin)={vdd/2} v(xdut.xotai.cmfb)={vdd-0.72}
+.nodeset v(bbqp)={vdd/2} v(bbqn)={vdd/2} v(xdut.xotaq.cmfb)={vdd-0.72}
+
 .control
 set noaskquit
 

@@ -385,9 +385,15 @@ joined and the schematic bias, gatebias and tia_fb, at tt unless marked.
 ## Yield run
 
 - **Two mismatch samples gave no figures.** `make yield` on the clone of commit 783bbe2 ran 30 samples at tt;
-  in samples 12 and 21 the lna bench's operating point stopped with "timestep too small", so the model bench
-  printed nothing for them. The cause was not traced. The other 28 were trimmed into the window (see the
-  datasheet), and the five samples that CI runs all completed.
+  in samples 12 and 21 the lna bench stopped with "timestep too small", so the model bench printed nothing
+  for them. Cause: every operating point of the lna bench, one for each code after `reset`, failed Newton and
+  both kinds of gmin stepping and was found only by source stepping. In sample 21 (seed 21) source stepping
+  failed too at one code, and the transient operating point that ngspice falls back to stopped. Sample 12
+  failed the same way at another code. The lna bench of that commit, run alone with the sample's seed in the
+  header, reproduced both. Fix: the lna bench carries the startup bench's live-state hints (`.nodeset` on the
+  bias cores, the squarer, the VB1 follower and both OTAs' outputs and CMFB). Every operating point then
+  converges by Newton alone, in samples 12 and 21 of both that commit and the drawn quad, and the transfers
+  of the nominal and sample runs agree with those found by source stepping to six digits.
 
 ## Drawn tia_fb
 
