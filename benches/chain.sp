@@ -42,10 +42,13 @@ let start = stop - 20/2.44e9
 let early_stop = stop - 50e-9
 let early_start = early_stop - 20/2.44e9
 
+* A 6 ps step ceiling gives 68 points an LO period; the sources' breakpoints hold the 30 ps edges. Against
+* 4 ps it moved the gain by under 0.02 dB and kept the settling met at tt, ss_cold and ss_hot.
+
 foreach ph 0 120 240
   alterparam phase = $ph
   reset
-  tran 2p $&stop 0 4p
+  tran 2p $&stop 0 6p
 
   * BASEBAND
   let baseband_i = v(bbip) - v(bbin)
