@@ -32,6 +32,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:orange", "ff_cold": "tab:green"}
 BAND_GHZ = (2.40, 2.48)
 LIMITS = ROOT / "signoff" / "rxfe.limits.toml"
+PROJECT_ROWS = ROOT / "signoff" / "rxfe.toml"
 SIZE = (6.4, 4.2)  # inches at 100 dpi
 
 CELLS = ("lna", "mixer_quad", "ota", "tia_fb")
@@ -178,17 +179,20 @@ def read_samples(folder, gain_name):
     return [read_sample(folder / f"tt_sample_{number}" / "command.log", number, gain_name) for number in numbers]
 
 
-def read_limits(path=LIMITS):
-    with open(path, "rb") as handle:
-        rows = {row["name"]: row for row in tomllib.load(handle).get("spec", [])}
+def read_limits(paths=(LIMITS, PROJECT_ROWS)):
+    rows = {}
+    for path in paths:
+        with open(path, "rb") as handle:
+            rows.update({row["name"]: row for row in tomllib.load(handle).get("spec", [])})
     try:
         return {
             "gain_db": (rows["conversion_gain"]["min"], rows["conversion_gain"]["max"]),
             "nf_db": rows["lna_nf"]["max"],
             "s11_db": rows["s11"]["max"],
+            "image_rejection_db": rows["image_rejection"]["min"],
         }
     except KeyError as error:
-        raise PlotError(f"{path}: no {error} in the specification rows") from None
+        raise PlotError(f"{', '.join(map(str, paths))}: no {error} in the rows") from None
 
 
 def read_layers(path, names):
@@ -299,17 +303,23 @@ def plot_s11(run, out, run_name, limits):
     save(fig, out / "s11.png")
 
 
-def plot_gain_code(run, out, run_name, limits, gain_name, gain_label):
+def plot_gain_code(run, out, run_name, limits, gain_name, gain_label, q_gain_name=None):
     low, high = limits["gain_db"]
     fig, axes = new_figure(run_name)
     for corner in CORNERS:
         log = run / "spec" / "trim" / corner / "command.log"
         codes, gains = code_curve(log, "model_gain_code_{code}_db")
         values = read_log(log, ["code", gain_name])
+        code = read_code(values, log)
         axes.plot(codes, gains, color=COLOURS[corner], marker="o", markersize=3, label=corner)
-        axes.plot(read_code(values, log), values[gain_name], color=COLOURS[corner], marker="*", markersize=13,
+        axes.plot(code, values[gain_name], color=COLOURS[corner], marker="*", markersize=13,
                   markeredgecolor="white", linestyle="none")
+        if q_gain_name:
+            axes.plot(code + 0.3, read_log(log, [q_gain_name])[q_gain_name], color=COLOURS[corner], marker="x",
+                      markersize=8, linestyle="none")
     axes.plot([], [], color="0.5", marker="*", markersize=13, linestyle="none", label=f"selected code, {gain_label}")
+    if q_gain_name:
+        axes.plot([], [], color="0.5", marker="x", markersize=8, linestyle="none", label="selected code, Q")
     axes.axhline(trim.TARGET_DB, color="0.3", linewidth=1)
     for limit in (low, high):
         axes.axhline(limit, color="red", linestyle="--", linewidth=1)
@@ -425,6 +435,36 @@ def plot_trim_samples(run, yield_folder, out, run_name, limits, gain_name, gain_
     print(f"wrote {out / 'trim_yield.csv'}")
 
 
+IQ_FIGURES = ("image_rejection_db", "iq_gain_error_db", "iq_phase_error_deg")
+
+
+def iq_points(run):
+    """I/Q figures of the trim bench at the four corners and over its mismatch samples, in that order."""
+    folder = run / "spec" / "trim"
+    numbers = [sample.number for sample in read_samples(folder, "gain_db")]
+    names = list(CORNERS) + [f"tt_sample_{number}" for number in numbers]
+    return names, [read_log(folder / name / "command.log", IQ_FIGURES) for name in names]
+
+
+def plot_iq(run, out, run_name, limits):
+    names, points = iq_points(run)
+    fig, all_axes = new_figure(run_name, nrows=3, sharex=True)
+    labels = ("Image rejection (dB)", "Gain error (dB)", "Phase error (deg)")
+    for axes, figure, label in zip(all_axes, IQ_FIGURES, labels):
+        for index, (name, values) in enumerate(zip(names, points)):
+            colour = COLOURS.get(name, "0.4")
+            axes.plot(index, values[figure], color=colour, marker="o" if name in CORNERS else "D", linestyle="none")
+        axes.set_ylabel(label, fontsize=8)
+        axes.grid(alpha=0.3)
+    all_axes[0].axhline(limits["image_rejection_db"], color="red", linestyle="--", linewidth=1,
+                        label=f"limit {limits['image_rejection_db']:g} dB")
+    all_axes[0].legend(fontsize=8)
+    all_axes[-1].set_xticks(range(len(names)), [name.replace("tt_sample_", "sample ") for name in names],
+                            fontsize=7, rotation=30)
+    all_axes[0].set_title("I/Q balance at the selected code, four corners and five mismatch samples at tt")
+    save(fig, out / "iq.png")
+
+
 def layer_style(name, colour):
     # MIM lies under TopMetal1 across its whole area, so it is hatched to stay visible.
     if name == "MIM":
@@ -489,11 +529,14 @@ def main(argv=None):
         limits = read_limits()
         args.out.mkdir(parents=True, exist_ok=True)
         plot_s11(args.run_folder, args.out, args.run, limits)
-        plot_gain_code(args.run_folder, args.out, args.run, limits, gain_name, gain_label)
+        plot_gain_code(args.run_folder, args.out, args.run, limits, gain_name, gain_label,
+                       None if args.model_only else "q_gain_db")
         plot_nf_code(args.run_folder, args.out, args.run, limits)
         plot_baseband(args.run_folder, args.out, args.run)
         plot_ota_loop(args.run_folder, args.out, args.run)
         plot_trim_samples(args.run_folder, args.yield_folder, args.out, args.run, limits, gain_name, gain_label)
+        if not args.model_only:
+            plot_iq(args.run_folder, args.out, args.run, limits)
         plot_layout(args.gds, args.out, args.run)
     except PlotError as error:
         sys.exit(f"doc/plots.py: {error}")

@@ -126,3 +126,27 @@ def test_missing_run_folder_exits():
     with pytest.raises(SystemExit) as error:
         plots.main([str(CASES / "no_such_run"), "--run", "test"])
     assert "no such folder" in str(error.value.code)
+
+
+# I/Q BALANCE
+
+def test_iq_points_corners_then_samples():
+    names, points = plots.iq_points(CASES / "iq")
+    assert names == ["tt", "ss_cold", "ss_hot", "ff_cold", "tt_sample_1", "tt_sample_2"]
+    assert [point["image_rejection_db"] for point in points] == [61.5, 62.5, 63.5, 64.5, 65.5, 66.5]
+    assert points[2]["iq_gain_error_db"] == 0.003
+    assert points[5]["iq_phase_error_deg"] == -0.06
+
+
+def test_iq_point_missing_figure_fails(tmp_path):
+    folder = tmp_path / "spec" / "trim"
+    for name in ("tt", "ss_cold", "ss_hot", "ff_cold", "tt_sample_1"):
+        (folder / name).mkdir(parents=True)
+        (folder / name / "command.log").write_text("code = 8\ngain_db = 33\nreading_db = 33\n"
+                                                   "image_rejection_db = 60\niq_gain_error_db = 0.01\n")
+    with pytest.raises(plots.PlotError, match="iq_phase_error_deg"):
+        plots.iq_points(tmp_path)
+
+
+def test_image_rejection_limit_from_the_project_rows():
+    assert plots.read_limits()["image_rejection_db"] == 30
