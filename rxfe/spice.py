@@ -51,7 +51,7 @@ def deck_from_bench(bench_path, root, header, netlist, params):
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
-def run(deck_text, folder, name, minutes=30):
+def run(deck_text, folder, name):
     """Write NAME.sp in folder, run it, and return its log; fails on a crash or an error in the log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -60,10 +60,11 @@ def run(deck_text, folder, name, minutes=30):
     log = folder / f"{name}.log"
     notes = folder / f"{name}.err"
 
-    # ngspice's notes on stderr are unbuffered and would split a figure's line in a shared log.
+    # ngspice's notes on stderr are unbuffered and would split a figure's line in a shared log. No time-out
+    # here: a run slowed by a loaded machine must not fail, and signoff bounds each bench's time.
     with open(log, "w") as handle, open(notes, "w") as note_handle:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=note_handle,
-                              timeout=60 * minutes, env=dict(os.environ))
+                              env=dict(os.environ))
     text = log.read_text(errors="replace")
     problems = failures(text) + failures(notes.read_text(errors="replace"))
     if done.returncode != 0 or problems:
