@@ -30,30 +30,30 @@ switch near 1.2 V. The switch drains are the TIAs' virtual grounds.
 | Cell | File | Contents |
 | --- | --- | --- |
 | `lna` | `circuits/lna.spice` | M1 (400 um, L = 0.13 um) with a 160 um cascode at 0.84 VDD, M2 (280 um PMOS noise feedback at 1.8 mA), Rd = 120 ohm, DC block, M2 gate coupling, Cc = 5.4 pF; drawn |
-| `mixer` | `circuits/mixer.spice` | two switches of two 5 um units each (A B B A between dummies), 1 pF LO coupling, 10 kohm gate bias to one port a switch; two instances (I on LO0 and LO180, Q on LO90 and LO270); drawn |
+| `mixer_quad` | `circuits/mixer_quad.spice` | four switches of two 5 um units each in one row (dummy I+ Q+ I- Q- Q- I- Q+ I+ dummy), a 1 pF LO capacitor and a 10 kohm gate resistor to one bias port a switch; drawn |
 | `ota` | `circuits/ota.spice` | two-stage Miller OTA, 0.58 mA with its 10 uA reference: 200/1 um NMOS input pair in a common-centroid row, class-AB outputs (a fixed sink plus a mirrored sixth of the opposite output device), CMFB from CMP/CMN against VDD/2, common-mode start-up; two instances; drawn |
-| `tia_fb` | `circuits/tia_fb.spice` | Rf = 3.16 kohm, Cf = 8.2 pF (two MIM units a side), Cin = 6 pF; two instances |
+| `tia_fb` | `circuits/tia_fb.spice` | Rf = 3.16 kohm as four rppd units a side, Cf = 8.2 pF (two MIM units a side), Cin = 6 pF; two instances; drawn |
 | `bias` | `circuits/bias.spice` | core A with the 4-bit rppd trim, core C as its code-8 copy, a squarer (A squared over C) into the cascoded VB1 replica, held at M1's Vds by a follower; core B for VB2 and 10 uA into each OTA |
 | `gatebias` | `circuits/gatebias.spice` | rppd divider for VG = 0.75 VDD at 10 uA, with 2 pF |
 | `rxfe` | `circuits/rxfe.spice` | top level: Lg = 10 nH and Ls = 0.3 nH as lumped Q = 10 models, the cells above; `rxfe_core` brings out each switch's gate bias, each channel's switch, TIA-input and loop ports and each block's supply |
 
-The drawn core is `lna`, `mixer` and `ota`, each drawn by one klayout.db script in `layout/` on the kit's
+The drawn core is `lna`, `mixer_quad`, `ota` and `tia_fb`, each drawn by one klayout.db script in `layout/` on the kit's
 PCells. `make layout` builds the GDS into `build/gds/`, has Magic extract it (`signoff extract`), and joins
 each group of parallel fingers of Magic's netlist into one device of that many fingers (`rxfe/merge.py`,
 into `build/merged/`). The receiver's configurations simulate the joined netlists, because the kit's model
 gives each separate device about 1.6 fF of gate capacitance that does not scale with its fingers and
 Magic's one-device-a-finger form made the transients about three times slower (finding R11 of
 `doc/design_review.rst`). Each drawn cell also has its own configuration, which checks DRC and LVS and
-simulates Magic's netlist as written.
+simulates Magic's netlist as written. The quad's own configuration extracts wire resistance as well, because
+its four switches are the same PCell device and only the wiring can set them apart; the receiver simulates
+the same GDS extracted with capacitance only (`signoff extract -D parasitics=c`).
 
 | Cell | Size (um) | Matching | Own rows (`signoff/CELL.toml`) |
 | --- | --- | --- | --- |
 | `lna` | 169.0 x 100.0 | M1 and M2 in one row over a short source bus on Metal2 and TopMetal1, the cascode over M1's end, Rd and Cc at the cascode drain | S11 and Re(Zin) at 2.44 GHz between lumped Lg and Ls |
-| `mixer` | 59.6 x 38.2 | dummy A B B A dummy, RF in the middle, mirrored gate buses, LO capacitors and gate resistors | on-resistance of each switch and their difference |
+| `mixer_quad` | 67.4 x 80.9 | one row, dummy I+ Q+ I- Q- Q- I- Q+ I+ dummy, so all four centroids sit at its centre; nested gate buses on Metal4 fed at the centre, each with four crossings and the same length from its capacitor to both units; IF buses stepped so every unit's path is the same length; the four capacitors in a square above the row | on-resistance of each switch at the LO-high gate level and the largest difference among the four, wire resistance extracted, at the four corners |
 | `ota` | 204.6 x 170.7 | input pair A B B A B A A B between dummies; sinks, loads, output devices, Miller branches and CMFB mirrored about one axis | DC gain, unity-gain frequency, input noise, supply current, output drive, both loop margins in the TIA and start-up, at the four corners and seven crossings |
-
-The four switches are still two drawn pair cells. The plan's four-switch common-centroid cell and a drawn
-`tia_fb` are not built yet and stand in `signoff/pending`.
+| `tia_fb` | 130.2 x 192.6 | Rf units in one row, dummy A B B A B A A B dummy, centred on the axis; each side's Cf, Cf and Cin in a column, the two columns mirror images | each side's Rf against one undivided rppd, the two sides' Rf and their RC corners, at the four corners |
 
 ## Results
 
@@ -171,8 +171,8 @@ make check    # unit tests, the layouts, then signoff run on every configuration
 
 The project needs `signoff`, the sign-off command installed on the machine, and KLayout and Magic beside
 it. It runs every bench at the corners of `signoff/rxfe.limits.toml` and holds each figure to its limit;
-`signoff/crossings.toml` does the same at the crossings, and `signoff/lna.toml`, `signoff/mixer.toml` and
-`signoff/ota.toml` check each drawn cell alone. Only a last line of SIGNOFF PASS is signed off. Rows and
+`signoff/crossings.toml` does the same at the crossings, and `signoff/lna.toml`, `signoff/mixer_quad.toml`,
+`signoff/ota.toml` and `signoff/tia_fb.toml` check each drawn cell alone. Only a last line of SIGNOFF PASS is signed off. Rows and
 parts not yet met or built are listed in `signoff/pending`, which `make check` prints; while any stand there
 the verdict is at best SIGNOFF OPEN.
 
