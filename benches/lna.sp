@@ -68,6 +68,9 @@ wrdata s11.txt s11
 * LOOK-BACK ADMITTANCE OF THE HELD-ON SWITCH
 * The current driven into the switch output splits between the switch, back towards the LNA, and the
 * meter into the TIA. The odd LO harmonics set the source resistance that the TIA sees at baseband.
+* The same drive gives the LNA side's output impedance at the switches' common node: the LNA with its Cc
+* (and the three off switches) as the held-on switch sees it, which the quad bench's Norton network is
+* fitted to.
 alter VRF acmag = 0
 alter ILOOK acmag = 1
 foreach k 1 3 5
@@ -78,6 +81,11 @@ foreach k 1 3 5
   let b = imag(look)
   echo "lookback_g_h$k = $&g"
   echo "lookback_b_h$k = $&b"
+  let lna_out = v(xdut.rf) / (1 - i(VMP))
+  let r = real(lna_out)
+  let x = imag(lna_out)
+  echo "lna_out_r_h$k = $&r"
+  echo "lna_out_x_h$k = $&x"
 end
 alter ILOOK acmag = 0
 alter VRF acmag = 1

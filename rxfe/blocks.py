@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from rxfe import lna, model, noise, spice, trim
+from rxfe import lna, model, noise, quad, spice, trim
 from rxfe.logs import read_figures
 
 HARMONICS = (1, 3, 5)
@@ -35,6 +35,17 @@ class Parameters:
     baseband_shares: dict
     noise_gain: float  # 1 + 2 Rf / Rsrc at DC
     noise_gain_1mhz: float
+    quad_factors: quad.Factors  # k_rf and k_bb from the quad bench
+
+    @property
+    def k_rf(self):
+        """The RF current into the commutating switches over the held-on switch's."""
+        return self.quad_factors.k_rf
+
+    @property
+    def k_bb(self):
+        """The I channel's baseband current per RF current amplitude, in place of sqrt(2)/pi."""
+        return self.quad_factors.k_bb
 
     @property
     def ota_input_noise(self):
@@ -42,8 +53,10 @@ class Parameters:
         return self.baseband_noise * self.baseband_shares["ota"] ** 0.5 / self.noise_gain_1mhz
 
     def gain(self, code, at_1mhz=False):
+        """G = transfer * k_rf * k_bb * Z_T at `code`."""
         transimpedance = self.transimpedance_1mhz_ohm if at_1mhz else self.transimpedance_ohm
-        return float(model.conversion_gain(self.transfers[code], transimpedance))
+        return float(model.conversion_gain(self.transfers[code], transimpedance, commutation=self.k_bb,
+                                           rf_division=self.k_rf))
 
     def gain_db(self, code):
         return float(model.db(self.gain(code)))
@@ -76,11 +89,12 @@ def baseband_shares(summary):
     return shares
 
 
-def parameters(lna_text, baseband_text, baseband_summary, source_ohm):
+def parameters(lna_text, baseband_text, baseband_summary, source_ohm, quad_text):
     figures = read_figures(baseband_text, BASEBAND_FIGURES)
     return Parameters(transfers(lna_text), source_ohm, figures["transimpedance_ohm"],
                       figures["transimpedance_1mhz_ohm"], figures["corner_hz"], figures["output_noise_1mhz"],
-                      baseband_shares(baseband_summary), figures["noise_gain"], figures["noise_gain_1mhz"])
+                      baseband_shares(baseband_summary), figures["noise_gain"], figures["noise_gain_1mhz"],
+                      quad.factors(quad_text))
 
 
 @dataclass
@@ -109,12 +123,19 @@ class Blocks:
     def lna(self, code):
         return self.run("lna.sp", f"lna_code{code}", code=code)
 
+    def quad(self, middle):
+        """The quad bench driven through the Norton network that the lna run's look-back impedance gives."""
+        network = quad.norton_network(quad.lna_output_impedances(middle.text))
+        return self.run("quad.sp", "quad", code=trim.MIDDLE_CODE,
+                        **{name: f"{value:.6g}" for name, value in network.items()})
+
     def model_parameters(self, middle):
-        """Baseband bench driven from the source resistance that the lna run's look-back admittance gives."""
+        """Baseband bench driven from the source resistance that the lna run's look-back admittance gives, and
+        the quad bench driven from the LNA side's impedance."""
         source_ohm = float(model.source_resistance(lookback_conductances(middle.text)))
         baseband = self.run("baseband.sp", "baseband", code=trim.MIDDLE_CODE, rsource=f"{source_ohm:.6g}")
         summary = (baseband.folder / "baseband_noise_summary.txt").read_text()
-        return parameters(middle.text, baseband.text, summary, source_ohm)
+        return parameters(middle.text, baseband.text, summary, source_ohm, self.quad(middle).text)
 
 
 def model_at_middle_code(blocks):
@@ -140,6 +161,11 @@ def model_figures(found, code, selected):
     dsb = found.dsb_factor(code, lna_nf_db, folded)
     figures = {
         "model_gain_db": found.gain_db(code),
+        "k_rf": found.k_rf,
+        "k_bb": found.k_bb,
+        "quad_i_phase_deg": found.quad_factors.i_phase_deg,
+        "quad_q_phase_deg": found.quad_factors.q_phase_deg,
+        "quad_settling_db": found.quad_factors.settling_db,
         "lna_nf_db": lna_nf_db,
         "dsb_nf_db": float(model.noise_figure_db(dsb)),
         "ssb_nf_db": float(model.noise_figure_db(model.ssb_noise_factor(dsb))),

@@ -32,16 +32,21 @@ def db(ratio):
     return 20.0 * np.log10(ratio)
 
 
-def conversion_gain(transfer_s, transimpedance_ohm, commutation=COMMUTATION):
-    """G = gm_rf * c * Z_T, from the matched input voltage to the differential baseband voltage.
+def conversion_gain(transfer_s, transimpedance_ohm, commutation=COMMUTATION, rf_division=1.0):
+    """G = gm_rf * k_rf * k_bb * Z_T, from the matched input voltage to the differential baseband voltage.
 
-    transfer_s is the RF current into the held-on switch per volt at the matched input, and Z_T the TIA's
-    baseband voltage per unit of differential current (IFP minus IFN).
+    transfer_s (gm_rf) is the RF current into the held-on switch per volt at the matched input, and Z_T the
+    TIA's baseband voltage per unit of differential current (IFP minus IFN). With the LO running, the
+    switches take k_rf (rf_division) of the held switch's RF current, and each channel passes k_bb
+    (commutation) of it to baseband; the quad bench measures both. One ideal 25% switch has k_rf = 1 and
+    k_bb = sqrt(2)/pi, the defaults. No commutating wave of +1 and -1 passes more than 2/pi.
     """
     transfer = np.asarray(transfer_s, dtype=float)
-    if not (np.all(transfer > 0) and transimpedance_ohm > 0 and 0 < commutation <= 1):
-        raise ValueError("transfer and transimpedance must be positive, commutation in (0, 1]")
-    return transfer * commutation * transimpedance_ohm
+    if not (np.all(transfer > 0) and transimpedance_ohm > 0):
+        raise ValueError("transfer and transimpedance must be positive")
+    if not (0 < commutation <= harmonic_factor(1, duty=0.5) and 0 < rf_division <= 1.5):
+        raise ValueError(f"k_bb = {commutation} must lie in (0, 2/pi] and k_rf = {rf_division} in (0, 1.5]")
+    return transfer * rf_division * commutation * transimpedance_ohm
 
 
 def source_resistance(conductances, duty=DUTY):

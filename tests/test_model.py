@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rxfe import blocks, model
+from rxfe import blocks, model, quad
 from rxfe.logs import ReadingError
 
 # GAIN LAW
@@ -210,10 +210,15 @@ def test_model_error_is_a_magnitude_both_orders():
     assert model.gain_error_db(33.02, 32.84) == pytest.approx(0.18)
 
 
+# The held-switch law, k_rf = 1 and k_bb = sqrt(2)/pi, so that the figures below have closed forms.
+HELD_LAW = quad.Factors(k_rf=1.0, k_bb=model.COMMUTATION, i_phase_deg=45.0, q_phase_deg=135.0,
+                        settling_db=0.0)
+
+
 def parameters(transfer_8=0.0344, transimpedance=2930.0):
     transfers = {code: transfer_8 * 10 ** (0.03 * (code - 8)) for code in range(16)}
     return blocks.Parameters(transfers, 1150.0, transimpedance, 0.98 * transimpedance, 5e6, 32e-9,
-                             {"ota": 0.81, "rf": 0.19, "bias": 0.0}, 6.1, 6.0)
+                             {"ota": 0.81, "rf": 0.19, "bias": 0.0}, 6.1, 6.0, HELD_LAW)
 
 
 def test_model_gain_and_dsb_from_parameters():
@@ -329,8 +334,11 @@ noise_gain_1mhz = 6.0
 """
 
 
+QUAD_LOG = (Path(__file__).parent / "cases" / "quad.log").read_text()
+
+
 def test_parameters_read_the_noise_gains():
-    found = blocks.parameters(LNA_LOG, BASEBAND_LOG, BASEBAND_SUMMARY, 1150.0)
+    found = blocks.parameters(LNA_LOG, BASEBAND_LOG, BASEBAND_SUMMARY, 1150.0, QUAD_LOG)
     assert (found.noise_gain, found.noise_gain_1mhz) == (6.1, 6.0)
     assert found.ota_input_noise == pytest.approx(3.2e-8 * (9.0 / 9.64) ** 0.5 / 6.0, rel=1e-3)
 
@@ -338,4 +346,4 @@ def test_parameters_read_the_noise_gains():
 @pytest.mark.parametrize("line", ["noise_gain = 6.1", "noise_gain_1mhz = 6.0"])
 def test_parameters_without_a_noise_gain_fail(line):
     with pytest.raises(ReadingError):
-        blocks.parameters(LNA_LOG, BASEBAND_LOG.replace(line, ""), BASEBAND_SUMMARY, 1150.0)
+        blocks.parameters(LNA_LOG, BASEBAND_LOG.replace(line, ""), BASEBAND_SUMMARY, 1150.0, QUAD_LOG)

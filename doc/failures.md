@@ -420,3 +420,24 @@ joined and the schematic bias, gatebias and tia_fb, at tt unless marked.
   couplings are 1.05 to 1.75 fF.
 - **IF via resistance.** With 2x2 via arrays each unit's IF path was 3.2 ohm, mostly cuts at 9 ohm each.
   Fix: 3x3 arrays and 1.2 um wires, 1.8 ohm a path, and Ron at tt from 87.2 to 86.3 ohm.
+
+## Model's commutation factors
+
+- **The TIAs settle too slowly for a short quad bench.** With only the TIAs on the IF nodes, the switch
+  currents had not settled after 100 ns a phase: k_rf read 0.877 at 41 ns and 0.921 at 98 ns, on its way to
+  about 0.930 (a time constant near 32 ns). Until the TIA outputs have charged Cf, the IF nodes carry a
+  baseband voltage that the switches translate back to RF. Fix: 100 nH across each channel's IF nodes in the
+  quad bench, which takes the DC current within about 1 ns and is 1.5 kohm at the LO frequency against Cin's
+  11 ohm. The factors are then those of the quad into a baseband short, and the baseband bench's
+  transimpedance, driven from the translated source resistance, counts the share that the source takes.
+  At 20 ns a phase, k_rf times k_bb is within 0.04% of a 41 ns run at tt and ff_cold.
+- **A Norton network fitted at the LO frequency alone.** A series R and C that matched the LNA side at fLO
+  was 61 - j17 ohm at 3 fLO against the real 15 - j41 ohm, and read k_rf 1.5% low. Fix: a series C into R in
+  parallel with C, exact at fLO and fitted at 3 and 5 fLO.
+- **Factors metered into the TIAs alone count a loss twice.** The receiver's own factors (commutation bench)
+  read 1 to 2% below the quad bench's, because part of the baseband current is lost in the translated source
+  resistance before the meters, and the baseband bench's transimpedance already removes that share. Used
+  with it, they would leave the model about 0.18 dB low at tt.
+- **Bench limits on a loaded machine.** With 13 to 17 jobs on 8 cores, signoff stopped the commutation bench
+  (30 minutes) and a trim run (45 minutes), and the project's own 30-minute limit inside `spice.run` stopped a
+  chain. The runs were repeated on a quiet machine, and `spice.run` has no limit of its own any more.
