@@ -378,3 +378,80 @@ R1 is closed without a fix. The ``noise_feedback`` row (Re(Zin) closed over open
 input resistance is the loss of Lg and Ls, which no feedback scales, so 1.2 needs an Ls ratio near 2, which
 R4, R5 and R9 put out of reach with the cascode. The row carries ``out_of_reach`` with its three attempts'
 records (``doc/attempts/``) and stays printed as unmet in ``signoff/pending``, best 1.15 at ff_cold.
+
+Review of the two-channel receiver and of the drawn-quad plan
+-------------------------------------------------------------
+
+The two-channel receiver of commit 1f9f261 was run from a clean clone (1839 s wall, 203 CPU minutes), and
+its trim bench at crossings held out of CI and on three samples of another seed; the plan section "Drawn
+quadrature core" was then reviewed by reading and hand calculation. T1 and T2 come from the runs, D1 to D5
+from the plan. The figures in the fixes come from ``signoff sim`` on the working tree of this change (quad
+and ``tia_fb`` extracted, named in ``doc/failures.md``) and from the clean-clone run recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The trim lands low everywhere: 32.17 to 32.88 dB at the four corners and 32.41 to 32.79 dB over the
+       five samples, because the model reads the gain 0.36 to 0.53 dB high.
+     - high
+     - The model carries two commutation factors at each corner from the quad alone (D1, D2). At code 8 it
+       now reads within 0.021 dB of the whole receiver at the four corners, and the trim at tt lands on
+       32.96 dB with a model error of 0.0005 dB (trim bench, ``signoff sim`` at tt with five samples: 32.84 to
+       33.11 dB, model error at most 0.084 dB).
+     - Rows ``model_agreement_budget`` (0.2 dB), ``trimmed_gain_centred`` and ``q_trimmed_gain_centred``
+       (33 +- 0.6 dB at every corner) and their mismatch rows over five samples; the review's rerun at the
+       held-out crossings.
+   * - T2
+     - CI takes 30.7 minutes (1839 s) and 203 CPU minutes on 8 cores.
+     - medium
+     - The long transients keep 300 ns a phase and take a 6 ps step ceiling (D4); ``spice.run`` has no
+       time-out of its own, so a loaded machine slows a run but does not stop it. Not yet met: the clean-clone
+       run of commit 353efb6 took 3654 s and 413 CPU minutes, for a cause not yet established (README).
+     - The wall and CPU times of ``.ci/run`` under ``/usr/bin/time -v`` in the README; the row
+       ``ci-wall-time`` in ``signoff/pending``.
+   * - D1
+     - The harmonic shunt cannot give the commutating RF transfer of 0.922: the TIA's input impedance at
+       zero IF is about 11 ohm against a 1126 ohm source, and the error is largest at ss, the reverse of a
+       shunt. The loss follows the LO crossings.
+     - high
+     - ``benches/quad.sp`` runs the quad alone with the four 25% phases and 30 ps edges, driven through a
+       Norton network fitted to the LNA side's impedance at 1, 3 and 5 fLO (lna bench), and gives k_rf, the
+       RF current with the LO running over the held-on switch's: 0.936, 0.916, 0.917 and 0.947 at tt,
+       ss_cold, ss_hot and ff_cold.
+     - The model's factors against the commutation bench at the four corners (``doc/failures.md``, "Model's
+       commutation factors"); ``tests/test_quad.py`` (a closed-form log, a factor of 2, swapped pairs, LO
+       phases and projections, missing and garbled figures).
+   * - D2
+     - Correcting the RF current alone leaves the model about 0.29 dB low, because the baseband current per
+       RF current is above sqrt(2)/pi.
+     - medium
+     - The same bench gives k_bb, the I channel's baseband current per RF current (0.456 to 0.460 against
+       0.450), and the model takes G = transfer k_rf k_bb Zt.
+     - Row ``model_agreement_budget`` at every corner and over the samples.
+   * - D3
+     - With capacitance only, the four switches of the quad are the same PCell device and read the same
+       on-resistance whatever the wiring.
+     - medium
+     - ``signoff/mixer_quad.toml`` extracts wire resistance. The four switches read 86.19 to 86.35 ohm at tt,
+       a largest difference of 0.14 to 0.21% over the corners, all of it from the RF bus.
+     - Rows ``switch_ron`` and ``switch_ron_mismatch`` (1.5%) of ``signoff/mixer_quad.toml``; the LO90 fault
+       caught by LVS.
+   * - D4
+     - A 250 ns phase would read chain_settling near 0.053 dB at ss_hot while the gain moves only 0.016 dB.
+     - medium
+     - 300 ns stays and the step ceiling goes from 4 to 6 ps. Against 4 ps the gain moved +0.005, +0.010 and
+       +0.009 dB (I) at tt, ss_cold and ss_hot, and the settling read 0.0042, 0.0152 and 0.0155 dB
+       (``signoff sim`` of the chain bench at both ceilings); the runs took about 0.6 of the time.
+     - Row ``chain_settling`` at every corner.
+   * - D5
+     - Quantization 0.34, table 0.05 and model 0.25 dB do not fit the 0.6 dB of the trimmed-gain budget.
+     - low
+     - The model is held to 0.2 dB, and settling takes 0.01 dB.
+     - Rows ``model_agreement_budget`` and ``trimmed_gain_centred``.

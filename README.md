@@ -58,43 +58,44 @@ the same GDS extracted with capacitance only (`signoff extract -D parasitics=c`)
 ## Results
 
 The datasheet, `doc/datasheet.md`, has the ports, operating conditions, trim procedure, model and plots.
-Every figure below comes from the `signoff run` of commit 783bbe2 made by `.ci/run` on a clean clone with an
-empty HOME on 2026-12-22 (run C), with `lna`, `mixer` and `ota` extracted from their layouts (capacitance,
-fingers joined) and `bias`, `gatebias` and `tia_fb` as schematics. Its verdict for `signoff/rxfe.toml` was
-SIGNOFF OPEN, with only the row in `signoff/pending` open, and the four other configurations gave SIGNOFF
-PASS. No schematic-only run was made of this version. The I/Q figures come from the same three tone phases as
-the gain of each channel. The table error is the trim table's offset minus the model's own step from code 8
-at that corner.
+Every figure below comes from the `signoff run` of commit 353efb6 made by `.ci/run` on a clean clone with an
+empty HOME on 2026-12-23 (run D), with `lna`, `mixer_quad`, `ota` and `tia_fb` extracted from their layouts
+(capacitance, fingers joined) and `bias` and `gatebias` as schematics. Its verdict for `signoff/rxfe.toml` was
+SIGNOFF OPEN, with only the noise-feedback row of `signoff/pending` open, and the five other configurations
+gave SIGNOFF PASS. No schematic-only run was made of this version. The I/Q figures come from the same three
+tone phases as the gain of each channel. The table error is the trim table's offset minus the model's own
+step from code 8 at that corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- | --- |
-| Conversion gain after trim, I (dB) | 32 to 34 | 32.43 | 32.27 | 32.17 | 32.88 |
-| Conversion gain after trim, Q (dB) | 32 to 34 | 32.43 | 32.27 | 32.17 | 32.88 |
-| Image rejection (dB) | at least 30 | 75.7 | 71.1 | 73.3 | 88.7 |
-| I/Q gain error (dB) |  | -0.0024 | -0.0037 | -0.0031 | -0.0006 |
-| I/Q phase error (deg) |  | -0.010 | -0.020 | -0.013 | -0.001 |
-| Model's reading at code 8 (dB) | 29.5 to 36.5 | 33.41 | 34.58 | 33.30 | 33.24 |
-| Selected code |  | 7 | 5 | 7 | 8 |
-| Model gain minus transistor gain, I (dB) | at most 1 | 0.42 | 0.53 | 0.52 | 0.36 |
-| Model gain minus transistor gain, Q (dB) |  | 0.42 | 0.54 | 0.53 | 0.36 |
-| Gain at code 8, untrimmed, I (dB) | 29.5 to 36.5; 32 to 34 at tt | 32.99 | 34.03 | 32.77 | 32.88 |
-| Gain at code 8, untrimmed, Q (dB) |  | 32.98 | 34.02 | 32.77 | 32.88 |
-| DSB noise figure at 1 MHz, with folding (dB, model estimate) | at most 7 | 5.53 | 5.18 | 6.48 | 4.16 |
-| DSB noise figure without folding (dB, model estimate) |  | 5.36 | 5.00 | 6.30 | 4.00 |
-| SSB noise figure (dB, model estimate) |  | 8.54 | 8.19 | 9.49 | 7.17 |
-| Folded term of F |  | 0.143 | 0.130 | 0.179 | 0.094 |
-| Baseband share of F |  | 1.30 | 1.21 | 1.85 | 0.73 |
+| Conversion gain after trim, I (dB) | 32 to 34; 32.4 to 33.6 | 32.96 | 32.82 | 33.33 | 32.91 |
+| Conversion gain after trim, Q (dB) | 32 to 34; 32.4 to 33.6 | 32.97 | 32.82 | 33.33 | 32.92 |
+| Image rejection (dB) | at least 30 | 67.1 | 66.9 | 66.7 | 65.8 |
+| I/Q gain error (dB) | -0.05 to 0.05 | 0.0050 | 0.0034 | 0.0049 | 0.0067 |
+| I/Q phase error (deg) | -0.5 to 0.5 | -0.038 | -0.046 | -0.042 | -0.039 |
+| Model's reading at code 8 (dB) | 29.5 to 36.5 | 32.96 | 33.98 | 32.68 | 32.93 |
+| Selected code |  | 8 | 6 | 9 | 8 |
+| Model gain minus transistor gain, I (dB) | at most 1; 0.2 | 0.0005 | 0.025 | 0.023 | 0.013 |
+| Model gain minus transistor gain, Q (dB) |  | 0.0055 | 0.029 | 0.027 | 0.0062 |
+| Commutation factors k_rf / k_bb (quad bench) |  | 0.936 / 0.458 | 0.916 / 0.460 | 0.917 / 0.459 | 0.947 / 0.456 |
+| Gain at code 8, untrimmed, I (dB) | 29.5 to 36.5; 32 to 34 at tt | 32.96 | 34.00 | 32.71 | 32.91 |
+| Gain at code 8, untrimmed, Q (dB) |  | 32.97 | 34.00 | 32.71 | 32.92 |
+| DSB noise figure at 1 MHz, with folding (dB, model estimate) | at most 7 | 5.37 | 5.06 | 5.95 | 4.26 |
+| DSB noise figure without folding (dB, model estimate) |  | 5.21 | 4.90 | 5.80 | 4.11 |
+| SSB noise figure (dB, model estimate) |  | 8.38 | 8.07 | 8.96 | 7.27 |
+| Folded term of F |  | 0.127 | 0.114 | 0.137 | 0.094 |
+| Baseband share of F |  | 1.27 | 1.21 | 1.59 | 0.79 |
 | OTA input noise at 1 MHz (nV/sqrt(Hz)) |  | 4.57 | 4.27 | 5.63 | 3.51 |
-| LNA noise figure, code 8 (dB, estimate) | at most 4.5 | 3.11 | 2.45 | 3.63 | 2.50 |
-| LNA noise figure, selected code (dB, estimate) | at most 4.5 | 3.28 | 2.92 | 3.84 | 2.50 |
-| S11, 2.40 to 2.48 GHz, selected code (dB) | at most -7 | -18.8 | -20.9 | -16.9 | -22.5 |
+| LNA noise figure, code 8 (dB, estimate) | at most 4.5 | 3.12 | 2.45 | 3.63 | 2.50 |
+| LNA noise figure, selected code (dB, estimate) | at most 4.5 | 3.12 | 2.75 | 3.44 | 2.50 |
+| S11, 2.40 to 2.48 GHz, selected code (dB) | at most -7 | -19.5 | -20.1 | -18.3 | -22.5 |
 | Trim reach down (dB) | at least 3.5 | 4.49 | 4.57 | 4.63 | 4.31 |
 | Trim reach up (dB) | at least 3.5 | 4.52 | 4.21 | 4.40 | 4.34 |
 | Largest trim step (dB) | at most 0.7 | 0.67 | 0.63 | 0.65 | 0.65 |
-| OTA differential phase margin (deg) | at least 55 | 72.7 | 76.6 | 78.8 | 63.4 |
-| OTA common-mode phase margin (deg) | at least 55 | 81.2 | 79.4 | 77.5 | 79.3 |
-| Start-up ratio | 0.95 to 1.05 | 1.0003 | 1.0000 | 1.0001 | 1.0001 |
-| Chain settling over the last 50 ns (dB) | at most 0.05 | 0.0041 | 0.0152 | 0.0159 | 0.0012 |
+| OTA differential phase margin (deg) | at least 55 | 72.8 | 76.6 | 78.8 | 63.6 |
+| OTA common-mode phase margin (deg) | at least 55 | 81.2 | 79.4 | 77.6 | 79.3 |
+| Start-up ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
+| Chain settling over the last 50 ns (dB) | at most 0.05 | 0.0042 | 0.0152 | 0.0155 | 0.0011 |
 | Power, code 8, both channels (mW) | at most 6 | 5.40 |  |  |  |
 | Largest switch VGS (V) | at most 1.65 | 1.20 | 1.17 | 1.15 | 1.23 |
 | Largest switch VGD (V) | at most 1.65 | 1.20 | 1.16 | 1.15 | 1.23 |
@@ -102,47 +103,47 @@ at that corner.
 | VB1 follower loop, impedance peaking | at most 1.3 | 1.19 | 1.20 | 1.21 | 1.17 |
 | Ls ratio (stretch 1.5) | at least 1.3 | 1.49 | 1.41 | 1.44 | 1.56 |
 | Noise feedback, Re(Zin) closed over open | at least 1.2 | 1.12 | 1.10 | 1.10 | 1.15 |
-| TIA -3 dB corner (MHz) |  | 4.79 | 3.87 | 3.87 | 6.11 |
-| Translated source resistance (ohm) |  | 1126 | 1195 | 1309 | 1005 |
-| TIA transimpedance (ohm) |  | 3133 | 3434 | 3434 | 2833 |
-| Baseband output noise at 1 MHz (nV/sqrt(Hz)) |  | 31.0 | 29.4 | 35.9 | 24.5 |
+| TIA -3 dB corner (MHz) |  | 4.79 | 3.87 | 3.89 | 6.06 |
+| Translated source resistance (ohm) |  | 1125 | 1194 | 1308 | 1005 |
+| TIA transimpedance (ohm) |  | 3132 | 3430 | 3416 | 2850 |
+| Baseband output noise at 1 MHz (nV/sqrt(Hz)) |  | 31.0 | 29.4 | 35.8 | 24.6 |
 | Table error at code 0 / 15 (dB) |  | 0.32 / -0.34 | 0.40 / -0.04 | 0.46 / -0.22 | 0.14 / -0.16 |
-| Gain after trim, five mismatch samples at tt, I / Q (dB) | 32 to 34 | 32.41 to 32.79 / 32.34 to 32.78 | | | |
-| Image rejection, five mismatch samples (dB) | at least 30 | 47.7 to 62.8 | | | |
+| Gain after trim, five mismatch samples at tt, I / Q (dB) | 32.4 to 33.6 | 32.84 to 33.11 / 32.85 to 33.06 | | | |
+| Model error, five samples (dB) | at most 0.2 | 0.028 to 0.084 | | | |
+| Image rejection, five mismatch samples (dB) | at least 30 (budget 40) | 48.2 to 56.5 | | | |
 | Trim yield, five samples (model) | 1 | 1 | | | |
-| Input 1 dB compression, both channels (dBm) | at least -24 (stretch -30) | -20.2 | | | |
-| OTA margins at ff, 85 C, 1.08 V (deg) | at least 55 | 72.6 / 91.3 | | | |
+| Input 1 dB compression, both channels (dBm) | at least -24 (stretch -30) | -20.1 | | | |
 
 The noise figures come from `.noise` with one switch held on (I+, the other three off), so they are estimates
 for the clocked circuit. The DSB and SSB figures are the model's, which cascades the LNA's figure at the
 selected code, the LNA's noise folded from 3 and 5 times the LO frequency, and the TIA's output noise from the
 baseband bench, referred through the model's own gain with the source at 290 K. The DSB figure at ss_hot is
-the closest to its limit, because the OTA's input noise rises to 5.63 nV/sqrt(Hz) there (4.57 at tt)
-and the baseband share of F to 1.85.
+the closest to its limit, because the OTA's input noise rises to 5.63 nV/sqrt(Hz) there (4.57 at tt).
 
-The trim lands the gain 0.1 to 0.9 dB below 33 dB at the four corners, because the model reads the gain
-0.36 to 0.53 dB above the transistors. With 25% phases the commutating RF transfer is 0.92 of the held
-switch's, which the held-switch model does not see (`doc/failures.md`, "Model with two channels").
+The trim now lands on 33 dB. The model carries two commutation factors from the quad bench: k_rf, the RF
+current into the switches with the LO running over that into the held-on switch, and k_bb, the baseband
+current per RF current. The LO crossings leave two switches part-on four times a period, so the switches take
+only 0.92 to 0.95 of the held switch's RF current, and each channel passes 0.456 to 0.460 of it to baseband
+against the ideal √2/π (0.450). With both factors the model reads within 0.03 dB of the transistors at the
+four corners (0.36 to 0.53 dB before), and the trimmed gain is 32.82 to 33.33 dB at the corners and 32.84 to
+33.11 dB over the five samples.
 
-Power at tt, code 8, is 5.40 mW from 1.2 V: the LNA draws 3.18 mA (M1 1.34 mA and M2 1.82 mA from the
-lna_feedback bench), each OTA 0.56 mA, the bias cell 0.188 mA with the OTAs' 10 uA references and the gate bias 0.004 mA
-(chain bench, one supply meter a block). The input 1 dB compression point
-at tt is -20.2 dBm with both channels running (row `input_p1db_both_channels`, at least -24 dBm); the LNA's
-RF current into the switches compresses first.
+The drawn quad and `tia_fb` leave the I/Q balance at 0.0034 to 0.0067 dB and -0.038 to -0.046 degrees at the
+four corners, against 0.05 dB and 0.5 degree for the wiring, so the image rejection is 65.8 to 67.1 dB without
+mismatch and 48.2 to 56.5 dB over the five samples. The quad's four on-resistances differ by at most 0.21%
+with wire resistance extracted (`signoff/mixer_quad.toml`), and the two sides of `tia_fb` by less than 0.01%
+in Rf and RC corner (`signoff/tia_fb.toml`).
+
+Power at tt, code 8, is 5.40 mW from 1.2 V: the LNA draws 3.18 mA, each OTA 0.56 mA, the bias cell
+0.188 mA with the OTAs' 10 uA references and the gate bias 0.004 mA (chain bench, one supply meter a block).
+The input 1 dB compression point at tt is -20.1 dBm with both channels running (row
+`input_p1db_both_channels`, at least -24 dBm); the LNA's RF current into the switches compresses first.
 
 The crossings of `signoff/crossings.toml` run the lna, ota and startup benches on the drawn core at ff with
 bcs passives at 85 C and both 1.08 V and 1.32 V, ss transistors with bcs passives at -40 C and at 85 C, ff
-transistors with wcs passives, and tt with wcs and with bcs passives. Every row there was met in run C: the
-trim reach is at least 3.71 dB (ff at 85 C and 1.32 V reaches 3.71 dB down and 3.86 dB up, against
-3.15 and 3.28 dB before the VB1 replica was fixed), the OTA's margins at least 65.4 and 73.1 degrees,
-and the start-up ratio 1.000 at every crossing.
-
-The trim bench was run once at that crossing outside CI (`signoff sim signoff/rxfe.toml trim --corner ff_cold
---at temp=85` on the working tree that became commit 2c9f51e, whose circuits differ from run C's only in the
-bias cell's cascode-gate divider current). The model read 32.47 dB at code 8 and picked code 9, and the
-transistors gave 32.66 dB (I) and 32.66 dB (Q) there, with a DSB figure of 5.50 dB. At that crossing the table's offsets for
-codes 0 and 15 were off by -0.46 and +0.32 dB against the model's own steps, so a part that needs an end code
-there still lands within 33 +- 1 dB.
+transistors with wcs passives, and tt with wcs and with bcs passives. Every row there was met in run D: the
+trim reach is at least 3.71 dB (ff at 85 C and 1.32 V, 3.71 dB down and 3.86 dB up), and the OTA's
+common-mode margin at least 73.1 degrees. The trim bench was not run at the crossings in this version.
 
 The noise feedback sets a good part of the match. With M2's gate AC-grounded, the Ls that gives the same
 Re(Zin) is 1.41 to 1.56 times the design's 0.3 nH at code 8 (row `ls_ratio`, at least 1.3). Re(Zin) closed
@@ -178,13 +179,22 @@ the verdict is at best SIGNOFF OPEN.
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 783bbe2 (run C) took 1852 s of wall time on this 8-core machine, above
-the 25 minutes that the chain's 300 ns phases were meant to keep it under. Of that, the `signoff run` of
-`signoff/rxfe.toml` took 1400 s for its rows and 218 s for its three planted circuit faults; the crossings and
-the three drawn cells took about two minutes together. The long path is the trim bench: its four corners
-(753 to 771 s each, one 300 ns three-phase chain run of both channels at the selected code) run before its
-five mismatch samples (540 to 616 s each), which run with few other jobs beside them. The chain runs took 480
-to 653 s and `p1db` at tt 723 s with its three levels side by side. Bench times were taken from the first
-and last file times of each run folder, because `report.json` gives only each check's total. CPU time was
-not measured; the run folders' durations add up to about 219 minutes (p1db counted three times), an upper
-bound because jobs shared the cores. A 2-core machine would need roughly two hours; that was not run.
+`.ci/run` on a clean clone of commit 353efb6 (run D), under `/usr/bin/time -v` with an empty HOME on this
+8-core machine, took 3654 s of wall time and 413 CPU minutes (24570 s user, 191 s system), against the
+25 minutes and 170 CPU minutes aimed at. Both are missed, and the row `ci-wall-time` stays in
+`signoff/pending`. Of the wall time, `signoff run` of `signoff/rxfe.toml` took 2818 s for its rows and 314 s
+for its three planted faults, whose model runs now rebuild the drawn core first. The long path is still the
+trim bench: its four corners ran with the four chain runs and the three p1db levels, ten long transients on
+eight cores, and its five mismatch samples only after them.
+
+The step ceiling of the long transients went from 4 ps to 6 ps, with the run length kept at 300 ns a phase.
+Against 4 ps the gain moved by +0.005, +0.010 and +0.009 dB at tt, ss_cold and ss_hot, and chain_settling
+read 0.0042, 0.0152 and 0.0155 dB (`signoff sim` of the chain bench at both ceilings on the drawn quad and
+`tia_fb`). A 30 ns, one-phase cut of the chain deck, run with ngspice's own statistics on this machine, takes
+6965 time points at 6 ps against 9380 at 4 ps. Per time point, the extracted quad and `tia_fb` cost about 1.1
+times the netlists of commit 1f9f261 (two drawn pair cells, a schematic `tia_fb`), so a chain phase now costs about 0.83 of what the earlier
+design's would on the same machine. The CPU time of run D is nevertheless twice that of the earlier clean-clone
+run (203 minutes). The cause was not established in this version: the added quad bench (26 runs of about
+75 s with the faults' model runs) and the faults' rebuilds of the drawn core account for about 40 of the
+210 added minutes. A 2-core machine would need
+roughly four hours; that was not run.

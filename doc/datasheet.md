@@ -92,7 +92,15 @@ bench runs at that corner:
   harmonic of the LO wave carries to baseband), and gives the transimpedance Zt, the -3 dB corner, the noise
   gain and the output noise density at 1 MHz.
 
-The conversion gain is G = gm_rf · (√2/π) · Zt, and its value at code 8 is the trim's reading. The
+- The quad bench runs the switch quad alone with the four LO phases, driven at RF through a Norton network
+  fitted to the LNA side's impedance at 1, 3 and 5 times the LO frequency (from the lna bench) and loaded by
+  both TIAs, with a baseband short across each channel's IF nodes. It gives k_rf, the RF current into the
+  switches with the LO running over that into the held-on switch, and k_bb, the I channel's baseband current
+  per RF current. The LO crossings leave two switches part-on four times a period, which raises the
+  switches' period-averaged resistance, so k_rf is 0.92 to 0.95, and k_bb is 0.456 to 0.460 against the
+  ideal 25% switch's √2/π (0.450).
+
+The conversion gain is G = gm_rf · k_rf · k_bb · Zt, and its value at code 8 is the trim's reading. The
 double-sideband noise factor at 1 MHz is F = F_LNA + F_fold + N_bb / (2 G^2 k T0 Rs) with T0 = 290 K,
 F_LNA from the lna bench's `.noise` at the selected code and N_bb the baseband bench's output noise. F_fold
 is the noise current into the switch at 3 and 5 times the LO frequency, the source's own included, each
@@ -102,40 +110,41 @@ the DSB one. ngspice has no periodic noise analysis, so all noise figures are es
 
 ## Results
 
-Every figure comes from the `signoff run` of commit 783bbe2 made by `.ci/run` on a clean clone with an empty
-HOME (run C), with `lna`, `mixer` and `ota` extracted from their layouts (capacitance, fingers joined) and
-`bias`, `gatebias` and `tia_fb` as schematics. No schematic-only run was made of this version. The I and Q
+Every figure comes from the `signoff run` of commit 353efb6 made by `.ci/run` on a clean clone with an empty
+HOME (run D), with `lna`, `mixer_quad`, `ota` and `tia_fb` extracted from their layouts (capacitance, fingers
+joined) and `bias` and `gatebias` as schematics. No schematic-only run was made of this version. The I and Q
 figures come from the same three tone phases.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- | --- |
-| Conversion gain after trim, I (dB) | 32 to 34 | 32.43 | 32.27 | 32.17 | 32.88 |
-| Conversion gain after trim, Q (dB) | 32 to 34 | 32.43 | 32.27 | 32.17 | 32.88 |
-| Image rejection (dB) | at least 30 | 75.7 | 71.1 | 73.3 | 88.7 |
-| I/Q gain error (dB) |  | -0.0024 | -0.0037 | -0.0031 | -0.0006 |
-| I/Q phase error (deg) |  | -0.010 | -0.020 | -0.013 | -0.001 |
-| Model's reading at code 8 (dB) | 29.5 to 36.5 | 33.41 | 34.58 | 33.30 | 33.24 |
-| Selected code |  | 7 | 5 | 7 | 8 |
-| Model gain minus transistor gain, I (dB) | at most 1 | 0.42 | 0.53 | 0.52 | 0.36 |
-| Model gain minus transistor gain, Q (dB) |  | 0.42 | 0.54 | 0.53 | 0.36 |
-| Gain at code 8, untrimmed, I (dB) | 29.5 to 36.5; 32 to 34 at tt | 32.99 | 34.03 | 32.77 | 32.88 |
-| Gain at code 8, untrimmed, Q (dB) |  | 32.98 | 34.02 | 32.77 | 32.88 |
-| DSB noise figure at 1 MHz, with folding (dB, model estimate) | at most 7 | 5.53 | 5.18 | 6.48 | 4.16 |
-| DSB noise figure without folding (dB, model estimate) |  | 5.36 | 5.00 | 6.30 | 4.00 |
-| SSB noise figure (dB, model estimate) |  | 8.54 | 8.19 | 9.49 | 7.17 |
-| Folded term of F |  | 0.143 | 0.130 | 0.179 | 0.094 |
-| Baseband share of F |  | 1.30 | 1.21 | 1.85 | 0.73 |
+| Conversion gain after trim, I (dB) | 32 to 34; 32.4 to 33.6 | 32.96 | 32.82 | 33.33 | 32.91 |
+| Conversion gain after trim, Q (dB) | 32 to 34; 32.4 to 33.6 | 32.97 | 32.82 | 33.33 | 32.92 |
+| Image rejection (dB) | at least 30 | 67.1 | 66.9 | 66.7 | 65.8 |
+| I/Q gain error (dB) | -0.05 to 0.05 | 0.0050 | 0.0034 | 0.0049 | 0.0067 |
+| I/Q phase error (deg) | -0.5 to 0.5 | -0.038 | -0.046 | -0.042 | -0.039 |
+| Model's reading at code 8 (dB) | 29.5 to 36.5 | 32.96 | 33.98 | 32.68 | 32.93 |
+| Selected code |  | 8 | 6 | 9 | 8 |
+| Model gain minus transistor gain, I (dB) | at most 1; 0.2 | 0.0005 | 0.025 | 0.023 | 0.013 |
+| Model gain minus transistor gain, Q (dB) |  | 0.0055 | 0.029 | 0.027 | 0.0062 |
+| Commutation factors k_rf / k_bb (quad bench) |  | 0.936 / 0.458 | 0.916 / 0.460 | 0.917 / 0.459 | 0.947 / 0.456 |
+| Gain at code 8, untrimmed, I (dB) | 29.5 to 36.5; 32 to 34 at tt | 32.96 | 34.00 | 32.71 | 32.91 |
+| Gain at code 8, untrimmed, Q (dB) |  | 32.97 | 34.00 | 32.71 | 32.92 |
+| DSB noise figure at 1 MHz, with folding (dB, model estimate) | at most 7 | 5.37 | 5.06 | 5.95 | 4.26 |
+| DSB noise figure without folding (dB, model estimate) |  | 5.21 | 4.90 | 5.80 | 4.11 |
+| SSB noise figure (dB, model estimate) |  | 8.38 | 8.07 | 8.96 | 7.27 |
+| Folded term of F |  | 0.127 | 0.114 | 0.137 | 0.094 |
+| Baseband share of F |  | 1.27 | 1.21 | 1.59 | 0.79 |
 | OTA input noise at 1 MHz (nV/sqrt(Hz)) |  | 4.57 | 4.27 | 5.63 | 3.51 |
-| LNA noise figure, code 8 (dB, estimate) | at most 4.5 | 3.11 | 2.45 | 3.63 | 2.50 |
-| LNA noise figure, selected code (dB, estimate) | at most 4.5 | 3.28 | 2.92 | 3.84 | 2.50 |
-| S11, 2.40 to 2.48 GHz, selected code (dB) | at most -7 | -18.8 | -20.9 | -16.9 | -22.5 |
+| LNA noise figure, code 8 (dB, estimate) | at most 4.5 | 3.12 | 2.45 | 3.63 | 2.50 |
+| LNA noise figure, selected code (dB, estimate) | at most 4.5 | 3.12 | 2.75 | 3.44 | 2.50 |
+| S11, 2.40 to 2.48 GHz, selected code (dB) | at most -7 | -19.5 | -20.1 | -18.3 | -22.5 |
 | Trim reach down (dB) | at least 3.5 | 4.49 | 4.57 | 4.63 | 4.31 |
 | Trim reach up (dB) | at least 3.5 | 4.52 | 4.21 | 4.40 | 4.34 |
 | Largest trim step (dB) | at most 0.7 | 0.67 | 0.63 | 0.65 | 0.65 |
-| OTA differential phase margin (deg) | at least 55 | 72.7 | 76.6 | 78.8 | 63.4 |
-| OTA common-mode phase margin (deg) | at least 55 | 81.2 | 79.4 | 77.5 | 79.3 |
-| Start-up ratio | 0.95 to 1.05 | 1.0003 | 1.0000 | 1.0001 | 1.0001 |
-| Chain settling over the last 50 ns (dB) | at most 0.05 | 0.0041 | 0.0152 | 0.0159 | 0.0012 |
+| OTA differential phase margin (deg) | at least 55 | 72.8 | 76.6 | 78.8 | 63.6 |
+| OTA common-mode phase margin (deg) | at least 55 | 81.2 | 79.4 | 77.6 | 79.3 |
+| Start-up ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
+| Chain settling over the last 50 ns (dB) | at most 0.05 | 0.0042 | 0.0152 | 0.0155 | 0.0011 |
 | Power, code 8, both channels (mW) | at most 6 | 5.40 |  |  |  |
 | Largest switch VGS (V) | at most 1.65 | 1.20 | 1.17 | 1.15 | 1.23 |
 | Largest switch VGD (V) | at most 1.65 | 1.20 | 1.16 | 1.15 | 1.23 |
@@ -143,28 +152,28 @@ figures come from the same three tone phases.
 | VB1 follower loop, impedance peaking | at most 1.3 | 1.19 | 1.20 | 1.21 | 1.17 |
 | Ls ratio (stretch 1.5) | at least 1.3 | 1.49 | 1.41 | 1.44 | 1.56 |
 | Noise feedback, Re(Zin) closed over open | at least 1.2 | 1.12 | 1.10 | 1.10 | 1.15 |
-| TIA -3 dB corner (MHz) |  | 4.79 | 3.87 | 3.87 | 6.11 |
-| Translated source resistance (ohm) |  | 1126 | 1195 | 1309 | 1005 |
-| TIA transimpedance (ohm) |  | 3133 | 3434 | 3434 | 2833 |
-| Baseband output noise at 1 MHz (nV/sqrt(Hz)) |  | 31.0 | 29.4 | 35.9 | 24.5 |
+| TIA -3 dB corner (MHz) |  | 4.79 | 3.87 | 3.89 | 6.06 |
+| Translated source resistance (ohm) |  | 1125 | 1194 | 1308 | 1005 |
+| TIA transimpedance (ohm) |  | 3132 | 3430 | 3416 | 2850 |
+| Baseband output noise at 1 MHz (nV/sqrt(Hz)) |  | 31.0 | 29.4 | 35.8 | 24.6 |
 | Table error at code 0 / 15 (dB) |  | 0.32 / -0.34 | 0.40 / -0.04 | 0.46 / -0.22 | 0.14 / -0.16 |
-| Gain after trim, five mismatch samples at tt, I / Q (dB) | 32 to 34 | 32.41 to 32.79 / 32.34 to 32.78 | | | |
-| Image rejection, five mismatch samples (dB) | at least 30 | 47.7 to 62.8 | | | |
+| Gain after trim, five mismatch samples at tt, I / Q (dB) | 32.4 to 33.6 | 32.84 to 33.11 / 32.85 to 33.06 | | | |
+| Model error, five samples (dB) | at most 0.2 | 0.028 to 0.084 | | | |
+| Image rejection, five mismatch samples (dB) | at least 30 (budget 40) | 48.2 to 56.5 | | | |
 | Trim yield, five samples (model) | 1 | 1 | | | |
-| Input 1 dB compression, both channels (dBm) | at least -24 (stretch -30) | -20.2 | | | |
-| OTA margins at ff, 85 C, 1.08 V (deg) | at least 55 | 72.6 / 91.3 | | | |
+| Input 1 dB compression, both channels (dBm) | at least -24 (stretch -30) | -20.1 | | | |
 
-Every row of run C is met except the noise-feedback ratio, which is out of reach with three recorded attempts
+Every row of run D is met except the noise-feedback ratio, which is out of reach with three recorded attempts
 and stays listed in `signoff/pending` with its best figure. The stretch Ls ratio of 1.5 is missed at three
-corners. Over the five mismatch samples at tt the trimmed gain is 32.41 to 32.79 dB (I) and 32.34 to 32.78 dB (Q), and the
-image rejection 47.7 to 62.8 dB. The compression point at tt is -20.2 dBm with both channels running, and the LNA's
-RF current into the switches compresses first.
+corners. Over the five mismatch samples at tt the trimmed gain is 32.84 to 33.11 dB (I) and 32.85 to
+33.06 dB (Q), the model error 0.028 to 0.084 dB, and the image rejection 48.2 to 56.5 dB. The compression point
+at tt is -20.1 dBm with both channels running, and the LNA's RF current into the switches compresses first.
 
 The OTA's input pair and its loads make about nine tenths of the baseband noise, flicker noise included at
-1 MHz, and the feedback resistors the rest. The model reads the gain 0.36 to 0.53 dB above the transistors.
-With 25% phases the commutating RF transfer at code 8 is 0.92 of the held switch's (0.96 with the in-phase
-receiver's 50% pair), because the switches up-convert part of the baseband current to the LO harmonics, which
-the held-switch bench does not see.
+1 MHz, and the feedback resistors the rest. The model reads the gain within 0.03 dB of the transistors at the
+four corners, because it takes the commutation factors k_rf and k_bb of the quad bench at each corner. The
+drawn quad and `tia_fb` keep the I/Q gain error at 0.007 dB or less and the phase error at 0.05 degree or less
+without mismatch, so the image rejection over the samples is set by the devices' random mismatch.
 
 ## Trim yield
 

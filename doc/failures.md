@@ -441,3 +441,14 @@ joined and the schematic bias, gatebias and tia_fb, at tt unless marked.
 - **Bench limits on a loaded machine.** With 13 to 17 jobs on 8 cores, signoff stopped the commutation bench
   (30 minutes) and a trim run (45 minutes), and the project's own 30-minute limit inside `spice.run` stopped a
   chain. The runs were repeated on a quiet machine, and `spice.run` has no limit of its own any more.
+
+## CI time
+
+- **Attempt 1: a 6 ps step ceiling.** The long transients kept 300 ns a phase and went from a 4 ps to a 6 ps
+  step ceiling. The gain moved by at most 0.010 dB and chain_settling stayed at 0.0155 dB or less at tt,
+  ss_cold and ss_hot, and a 30 ns cut of the chain deck took 6965 time points against 9380. `.ci/run` on a
+  clean clone of commit 353efb6 still took 3654 s and 413 CPU minutes, against 25 minutes and 170 CPU minutes
+  and twice the CPU time of the earlier clean-clone run (203 minutes). The chain's cost per time point with
+  the extracted quad and tia_fb is about 1.1 times that of the earlier netlists in the same cut, and the
+  quad bench and the faults' rebuilds add about 40 minutes, so most of the rise is not explained yet. Not
+  fixed; the row stays in `signoff/pending`.
