@@ -431,6 +431,20 @@ joined and the schematic bias, gatebias and tia_fb, at tt unless marked.
   11 ohm. The factors are then those of the quad into a baseband short, and the baseband bench's
   transimpedance, driven from the translated source resistance, counts the share that the source takes.
   At 20 ns a phase, k_rf times k_bb is within 0.04% of a 41 ns run at tt and ff_cold.
+- **The factors against the commutating receiver.** The commutation bench (`signoff sim` at the four corners,
+  300 ns a phase, extracted quad and tia_fb) meters the whole receiver's switch currents; its k_rf is its RF
+  transfer over the lna bench's held transfer at code 8. The model bench gives the quad bench's factors.
+
+  | Corner | k_rf, quad | k_rf, receiver | k_bb, quad | k_bb, receiver | Model at code 8 (dB) | Receiver at code 8 (dB) |
+  | --- | --- | --- | --- | --- | --- | --- |
+  | tt | 0.9355 | 0.9202 | 0.4575 | 0.4550 | 32.964 | 32.959 |
+  | ss_cold | 0.9161 | 0.9049 | 0.4595 | 0.4581 | 33.983 | 33.987 |
+  | ss_hot | 0.9169 | 0.8962 | 0.4594 | 0.4564 | 32.676 | 32.698 |
+  | ff_cold | 0.9469 | 0.9380 | 0.4560 | 0.4544 | 32.927 | 32.910 |
+
+  The receiver's gains at code 8 come from its runs at the 4 ps step ceiling. On schematic cells at tt, with the TIAs as the only load
+  and 300 ns a phase, the Norton network, the real LNA and the whole receiver gave k_rf of 0.9308, 0.9299
+  and 0.9295 and k_bb of 0.4554, 0.4549 and 0.4549.
 - **A Norton network fitted at the LO frequency alone.** A series R and C that matched the LNA side at fLO
   was 61 - j17 ohm at 3 fLO against the real 15 - j41 ohm, and read k_rf 1.5% low. Fix: a series C into R in
   parallel with C, exact at fLO and fitted at 3 and 5 fLO.
