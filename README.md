@@ -195,7 +195,8 @@ read 0.0042, 0.0152 and 0.0155 dB (`signoff sim` of the chain bench at both ceil
 times the netlists of commit 1f9f261 (two drawn pair cells, a schematic `tia_fb`), so a chain phase now costs about 0.83 of what the earlier
 design's would on the same machine. The CPU time of run D is nevertheless twice that of the earlier clean-clone
 run (203 minutes). Its chain runs took about 1000 s each with a core to themselves (the five samples') and
-about 1400 s with ten long transients on eight cores, against 480 to 653 s in run C, while the same 30 ns cut
+about 1400 s with ten long transients on eight cores, against 480 to 653 s in the clean-clone run of commit
+783bbe2, while the same 30 ns cut
 of the chain deck of commit 1f9f261 took 44.9 s here against 37.1 s for run D's deck (four cuts run side by
 side). That points to a slower machine rather than to the design, but it was not checked further. The added
 quad bench (26 runs of about 75 s with the faults' model runs) and the faults' rebuilds of the drawn core
