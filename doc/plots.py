@@ -461,7 +461,7 @@ def plot_iq(run, out, run_name, limits):
     all_axes[0].legend(fontsize=8)
     all_axes[-1].set_xticks(range(len(names)), [name.replace("tt_sample_", "sample ") for name in names],
                             fontsize=7, rotation=30)
-    all_axes[0].set_title("I/Q balance at the selected code, four corners and five mismatch samples at tt")
+    all_axes[0].set_title("I/Q balance at the selected code, corners and samples at tt", fontsize=10)
     save(fig, out / "iq.png")
 
 

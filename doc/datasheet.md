@@ -177,29 +177,28 @@ without mismatch, so the image rejection over the samples is set by the devices'
 
 ## Trim yield
 
-`make yield` ran 30 fixed-seed mismatch samples at tt through the block simulations and the model on the
-same clone as run C. Two samples (12 and 21) gave no figures: the lna bench's operating point stopped with
-"timestep too small" there, a failure that was not traced. The other 28 were all trimmed into the window.
-Their readings at code 8 spread from 32.54 to 34.97 dB (sigma 0.56 dB), the codes picked from 4 to 9, and
-the model's trimmed gain from 32.71 to 33.28 dB. The five samples of run C, trimmed on transistors, read 32.41
-to 32.79 dB (I) and 32.34 to 32.78 dB (Q). They are listed in `doc/plots/trim_yield.csv`, which `doc/plots.py`
-writes.
+`make yield` ran 30 fixed-seed mismatch samples at tt through the block simulations and the model, on the
+circuits of run D. All 30 gave figures and all 30 were trimmed into the window. Their readings at code 8
+spread from 31.47 to 34.20 dB (sigma 0.66 dB), the codes picked from 6 to 11, and the model's trimmed gain
+from 32.73 to 33.63 dB. The commutation factors moved little with mismatch (k_rf 0.924 to 0.948, k_bb 0.455 to
+0.461). The five samples of run D, trimmed on transistors, read 32.84 to 33.11 dB (I) and 32.85 to 33.06 dB
+(Q). They are listed in `doc/plots/trim_yield.csv`, which `doc/plots.py` writes.
 
 ## Plots
 
-The plots are drawn by `doc/plots.py` from run C alone, because the yield run above has two samples with
-no figures and the script fails on a missing figure (`python3 doc/plots.py build/signoff/rxfe --run ...`
-without `--yield`).
+The plots are drawn by `doc/plots.py` from run D and the yield run above (`python3 doc/plots.py RUN_FOLDER
+--run ... --yield build/signoff/yield`), and each names them.
 
 | Plot | |
 | --- | --- |
 | ![S11](plots/s11.png) | S11 at code 8 at the four corners, 2.0 to 2.8 GHz, I+ held on |
-| ![Gain against code](plots/gain_code.png) | the model's conversion gain at every code, and the transistor gain at the selected code |
+| ![Gain against code](plots/gain_code.png) | the model's conversion gain at every code, and the I and Q transistor gains at the selected code |
 | ![LNA NF against code](plots/nf_code.png) | LNA noise figure at every code |
-| ![Baseband](plots/baseband.png) | TIA transimpedance from the translated source of the 25% pair |
+| ![Baseband](plots/baseband.png) | TIA transimpedance from the translated source of the 25% quad |
 | ![OTA loop gain](plots/ota_loop.png) | OTA differential and common-mode loop gain |
-| ![Trimmed gain](plots/trim_samples.png) | trimmed gain of the five mismatch samples of run C, transistors |
-| ![Layout](plots/layout.png) | the drawn core: lna, mixer and ota at one scale |
+| ![Trimmed gain](plots/trim_samples.png) | trimmed gain of the five mismatch samples of run D (transistors) and the 30 yield samples (model) |
+| ![I/Q balance](plots/iq.png) | image rejection and the I/Q gain and phase errors at the four corners and over the five samples |
+| ![Layout](plots/layout.png) | the drawn core: lna, mixer_quad, ota and tia_fb at one scale |
 
-At ss_hot the LNA's noise figure reaches 4.53 dB at code 4 and 5.60 dB at code 0 (run C). Only a part whose
-reading at code 8 is about 1.9 dB above the corner's 33.30 dB would pick code 4 there.
+At ss_hot the LNA's noise figure reaches 4.53 dB at code 4 and 5.60 dB at code 0 (run D). Only a part whose
+reading at code 8 is about 1.9 dB above the corner's 32.68 dB would pick code 4 there.
