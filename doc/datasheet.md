@@ -201,4 +201,4 @@ The plots are drawn by `doc/plots.py` from run D and the yield run above (`pytho
 | ![Layout](plots/layout.png) | the drawn core: lna, mixer_quad, ota and tia_fb at one scale |
 
 At ss_hot the LNA's noise figure reaches 4.53 dB at code 4 and 5.60 dB at code 0 (run D). Only a part whose
-reading at code 8 is about 1.9 dB above the corner's 32.68 dB would pick code 4 there.
+reading at code 8 is about 2.5 dB above the corner's 32.68 dB would pick code 4 there.
