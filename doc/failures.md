@@ -363,7 +363,8 @@ joined and the schematic bias, gatebias and tia_fb, at tt unless marked.
 - **A planted fault that is caught at one corner only.** Rf left at the 50% LO's 2.07 kohm moves the
   model's reading at the middle code about 3.4 dB down, to 29.63 dB at tt, 29.52 dB at ss_hot and 29.47 dB at
   ff_cold against the row's 29.5 dB. It is kept, and a second fault that the row catches at every corner was
-  added: Rf drawn 1 um wide with the 2 um device's length (39.35 dB at tt).
+  added: Rf drawn 1 um wide with the 2 um device's length (39.35 dB at tt). With the model's commutation
+  factors the first fault reads 29.08 to 29.40 dB at tt, ss_hot and ff_cold and 30.41 dB at ss_cold (run D).
 
 ## Model with two channels
 
