@@ -17,11 +17,11 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from rxfe import model
+from rxfe import chain, model, threephase
 from rxfe.logs import read_figures
 
 LO_HZ = 2.44e9
-PHASES = (0, 120, 240)
+PHASES = chain.PHASES
 HARMONICS = (1, 3, 5)
 
 # Sanity windows. No commutating wave of +1 and -1 passes more than 2/pi of the RF current to baseband
@@ -103,17 +103,7 @@ def norton_network(impedances, lo_hz=LO_HZ):
 # READING THE QUAD BENCH
 
 def _window(text, name, window):
-    suffix = "_early" if window == "early" else ""
-    figures = read_figures(text, [f"{name}{suffix}_{phase}" for phase in PHASES])
-    return [figures[f"{name}{suffix}_{phase}"] for phase in PHASES]
-
-
-def baseband_phasor(readings):
-    """Y = (2/3) sum y_k e^(-j theta_k) of an averaged quantity at the three tone phases theta_k.
-
-    A reading c + B cos(theta - phi) gives B e^(-j phi); the offset c (LO self-mixing, DC offsets) drops out.
-    """
-    return 2 / 3 * sum(value * cmath.exp(-1j * math.radians(phase)) for value, phase in zip(readings, PHASES))
+    return chain.readings(text, f"{name}_early" if window == "early" else name)
 
 
 def rf_phasor(cosines, sines):
@@ -151,8 +141,8 @@ def _window_factors(text, window, held, norton):
     amplitude = abs(rf)
     if not amplitude > 0:
         raise CommutationError("the switches carry no RF current at the tone")
-    i_bb = baseband_phasor(_window(text, "idc", window))
-    q_bb = baseband_phasor(_window(text, "qdc", window))
+    i_bb = threephase.phasor(_window(text, "idc", window), PHASES)
+    q_bb = threephase.phasor(_window(text, "qdc", window), PHASES)
     return amplitude / norton / held, abs(i_bb) / amplitude, _peak_phase_deg(i_bb, rf), _peak_phase_deg(q_bb, rf)
 
 

@@ -4,8 +4,8 @@ import math
 PHASES_DEG = (0.0, 120.0, 240.0)
 
 
-def amplitude(readings, phases_deg=PHASES_DEG):
-    """Amplitude of y = c + A*cos(theta - phi) from its values at the three phases.
+def phasor(readings, phases_deg=PHASES_DEG):
+    """A e^(-j phi) of y = c + A*cos(theta - phi) from its values at the three phases.
 
     The offset c (DC offset, LO self-mixing, second-order products of the tone) is the same in every
     run and drops out of the sum.
@@ -18,7 +18,12 @@ def amplitude(readings, phases_deg=PHASES_DEG):
         if not math.isfinite(value):
             raise ValueError(f"reading is not finite: {value}")
         total += value * cmath.exp(-1j * math.radians(phase))
-    return 2.0 / 3.0 * abs(total)
+    return 2.0 / 3.0 * total
+
+
+def amplitude(readings, phases_deg=PHASES_DEG):
+    """Amplitude A of y = c + A*cos(theta - phi) from its values at the three phases."""
+    return abs(phasor(readings, phases_deg))
 
 
 def phase_deg(readings, phases_deg=PHASES_DEG):
