@@ -46,8 +46,16 @@ check: test layout signoff
 test: $(VENV)/ready
 	python3 -m pytest -q tests
 
+# The configurations run side by side, so that the short ones fill the cores that the receiver's long
+# transients leave idle; each report is printed whole once all have finished. A missing status fails.
 signoff: $(VENV)/ready layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build/signoff; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); rm -f build/signoff/$$name.status; \
+		{ signoff run $$config > build/signoff/$$name.out 2>&1; echo $$? > build/signoff/$$name.status; } & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); cat build/signoff/$$name.out; \
+		[ "$$(cat build/signoff/$$name.status 2>/dev/null)" = 0 ] || { echo "signoff run $$config failed"; status=1; }; \
+	done; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 # TRIM TABLE FROM THE LNA BENCH AT EVERY CORNER AND CROSSING

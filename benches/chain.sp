@@ -31,9 +31,14 @@ CLIN bbin 0 2p
 CLQP bbqp 0 2p
 CLQN bbqn 0 2p
 
+* SOLVER
+* Options stand on a .options line because reset drops those set in the control block. The integration is
+* ngspice's default, trapezoidal with reltol 1e-3. KLU takes about 0.85 of Sparse's time on this matrix
+* with the same iterations and results; this deck has no .noise, which KLU breaks.
+.options klu
+
 .control
 set noaskquit
-option method=gear reltol=1e-4
 save v(bbip) v(bbin) v(bbqp) v(bbqn) v(xdut.rf) v(ifip) v(ifin) v(ifqp) v(ifqn) v(vg)
 + v(xdut.xquad.g0) v(xdut.xquad.g180) v(xdut.xquad.g90) v(xdut.xquad.g270)
 + i(VDD) i(VML) i(VMI) i(VMQ) i(VMB) i(VMG) i(VMIP) i(VMIN) i(VMQP) i(VMQN) i(VOIP) i(VOIN) i(VOQP) i(VOQN)
@@ -42,13 +47,16 @@ let start = stop - 20/2.44e9
 let early_stop = stop - 50e-9
 let early_start = early_stop - 20/2.44e9
 
-* A 6 ps step ceiling gives 68 points an LO period; the sources' breakpoints hold the 30 ps edges. Against
-* 4 ps it moved the gain by under 0.02 dB and kept the settling met at tt, ss_cold and ss_hot.
+* STEP CEILING
+* The LO sources' eight breakpoints a period set most time points, and each restarts the step small, so the
+* ceiling only thins the points between edges. Against 4 ps, 10 ps moved the I gain by +0.0075, +0.0197 and
+* +0.0182 dB at tt, ss_cold and ss_hot (Q by at most 0.0087 dB), kept chain_settling at 0.0156 dB or less,
+* and takes 49,800 points a phase against 93,700. At 8 and 12 ps the gain moved by 0.022 and 0.021 dB.
 
 foreach ph 0 120 240
   alterparam phase = $ph
   reset
-  tran 2p $&stop 0 6p
+  tran 2p $&stop 0 10p
 
   * BASEBAND
   let baseband_i = v(bbip) - v(bbin)

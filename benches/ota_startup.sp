@@ -38,6 +38,7 @@ meas tran fast_cm_v avg cm from=4.5u to=5u
 set fast = $&fast_cm_v
 
 * SLOW RAMP
+* reset drops the options set above, so this ramp runs at ngspice's defaults (trapezoidal, reltol 1e-3)
 alterparam ramp=100u
 reset
 save v(vdd) v(bbp) v(bbn) v(half)

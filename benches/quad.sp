@@ -74,9 +74,14 @@ LBBQ ifqp ifqn 100n
 .nodeset v(bbip)={vdd/2} v(bbin)={vdd/2} v(xotai.cmfb)={vdd-0.72}
 .nodeset v(bbqp)={vdd/2} v(bbqn)={vdd/2} v(xotaq.cmfb)={vdd-0.72}
 
+* SOLVER
+* Options stand on a .options line because reset drops those set in the control block. The integration is
+* ngspice's default, trapezoidal with reltol 1e-3. KLU gives the same figures as Sparse here at about 0.85
+* of its time; this deck has no .noise, which KLU breaks.
+.options klu
+
 .control
 set noaskquit
-option method=gear reltol=1e-4
 save i(VMIP) i(VMIN) i(VMQP) i(VMQN)
 let stop = 20e-9
 let start = stop - 10/2.44e9
@@ -102,11 +107,12 @@ alterparam held = 0
 * The RF current is the fundamental of the four switch currents together, projected on the LO's cosine and
 * sine; each channel's baseband current is its pair's difference, averaged. The last 10 LO periods are read,
 * and the 10 before them show the settling. The gates' mean level settles through 10 kohm and 1 pF; 20 ns
-* reads k_rf * k_bb within 0.04% of a 41 ns run at tt and at ff_cold.
+* reads k_rf * k_bb within 0.04% of a 41 ns run at tt and at ff_cold. The 6 ps step ceiling is the chain's;
+* against 4 ps it moves k_rf * k_bb by 0.1% at tt, as the chain's own gain moves, in 0.7 of the time.
 foreach ph 0 120 240
   alterparam phase = $ph
   reset
-  tran 2p $&stop 0 4p
+  tran 2p $&stop 0 6p
   let rf = i(VMIP) + i(VMIN) + i(VMQP) + i(VMQN)
   let rf_cos = rf * cos(2 * pi * 2.44e9 * time) * 2
   let rf_sin = rf * sin(2 * pi * 2.44e9 * time) * 2

@@ -74,6 +74,7 @@ meas tran fast_m1 avg rd_drop from=4.5u to=5u
 meas tran fast_lna_source avg l.xdut.xcore.xls.l1#branch from=4.5u to=5u
 
 * SLOW RAMP
+* reset drops the options set above, so this ramp runs at ngspice's defaults (trapezoidal, reltol 1e-3)
 alterparam ramp=100u
 reset
 save v(vdd) v(bbip) v(bbin) v(bbqp) v(bbqn) v(xdut.xcore.xbias.ra0) v(xdut.xcore.xbias.rb) v(xdut.xcore.xbias.rc) v(xdut.xcore.xlna.drain) l.xdut.xcore.xls.l1#branch

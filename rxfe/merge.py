@@ -30,8 +30,8 @@ def merge(text):
 
     Drain and source of a finger may come in either order, so each junction's area and perimeter are
     added to the net that it touches. The joined device has the fingers' total width and ng of their
-    count, which the kit's model takes as that many fingers of the extracted width. Every other line is
-    kept as it stands.
+    count, which the kit's model takes as that many fingers of the extracted width. A finger with all four
+    terminals on one net is left out, with a comment in its place. Every other line is kept as it stands.
     """
     lines, groups, cell = [], {}, None
     for line in text.splitlines():
@@ -43,6 +43,13 @@ def merge(text):
             lines.append(line)
             continue
         drain, gate, source, bulk, model, params = found
+
+        # A dummy with every terminal on one net carries no current and its capacitances are shorted, yet
+        # each costs a full model evaluation at every time point of the long transients.
+        if drain == gate == source == bulk:
+            lines.append(f"* {words[0]}: every terminal on {drain}, left out")
+            continue
+
         key = (cell, model, gate, bulk, frozenset((drain, source)), params["l"], value(params["w"]))
         if key not in groups:
             groups[key] = {"name": words[0], "ends": (drain, source), "count": 0, "area": {}, "perimeter": {}}

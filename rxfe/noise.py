@@ -33,10 +33,12 @@ def device_totals(contributions):
     ngspice names a device's total 'onoise_<device>' and its parts 'onoise_<device>_<part>' or
     'onoise_<device> <part>'; `contributions` maps the names after 'onoise_' to densities (V/sqrt(Hz)).
     """
-    names = sorted(contributions)
-    parts = {name for name in names for other in names
-             if name != other and (name.startswith(other + "_") or name.startswith(other + " "))}
-    return {name: contributions[name] for name in names if name not in parts}
+    names = set(contributions)
+
+    def is_part(name):
+        return any(name[:cut] in names for cut, character in enumerate(name) if character in "_ ")
+
+    return {name: contributions[name] for name in sorted(names) if not is_part(name)}
 
 
 def checked_totals(contributions, total):

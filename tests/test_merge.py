@@ -38,17 +38,26 @@ def test_fingers_in_either_order_join_with_their_areas_on_their_nets():
 
 def test_other_length_other_cell_and_wires_stay_apart():
     text = merge.merge(EXTRACTED)
-    assert len(devices(text)) == 4
+    assert len(devices(text)) == 3
     assert "X2 A G B VSS sg13_lv_nmos" in text
     assert "Cw0 A VSS 1.5e-15" in text
     assert text.count(".subckt") == 2
 
 
-def test_shorted_dummies_keep_their_total_area():
-    line = next(line for line in merge.merge(EXTRACTED).splitlines() if line.startswith("X3 VSS"))
+def test_dummies_with_every_terminal_on_one_net_are_left_out():
+    text = merge.merge(EXTRACTED)
+    assert "* X3: every terminal on VSS, left out" in text
+    assert "* X4: every terminal on VSS, left out" in text
+    assert not any(line.startswith(("X3 ", "X4 ")) for line in text.splitlines())
+
+
+def test_dummy_with_its_gate_on_the_rail_and_its_ends_on_a_net_is_kept():
+    text = EXTRACTED.replace("X3 VSS VSS VSS VSS", "X3 A VSS VSS VSS").replace("X4 VSS VSS VSS VSS", "X4 VSS VSS A VSS")
+    line = next(line for line in merge.merge(text).splitlines() if line.startswith("X3 A VSS VSS"))
     joined = parameters(line)
-    assert merge.value(joined["ad"]) + merge.value(joined["as"]) == pytest.approx(1.2e-12)
     assert joined["ng"] == "2"
+    assert merge.value(joined["ad"]) == pytest.approx(0.6e-12)
+    assert merge.value(joined["as"]) == pytest.approx(0.6e-12)
 
 
 def test_device_without_junctions_fails():
