@@ -28,15 +28,20 @@ CLQN bbqn 0 2p
 * Every operating point of this bench, one a code, needed source stepping, and in two of 30 mismatch
 * samples at tt it failed at one code and fell back to a transient operating point, which stopped with
 * "timestep too small". With these hints near the live state, as in the startup bench, Newton converges
-* directly and the figures are unchanged.
+* directly at every corner and crossing, and the figures move only within the operating point's tolerance.
+* The hints follow vdd but not the temperature, which ngspice cannot use in a .nodeset value. The cold
+* corners need the hints on nb2 and on the OTAs' first-stage outputs (x1, x2). Without them every
+* operating point there took gmin stepping.
 .nodeset v(xdut.xbias.na1)=0.46 v(xdut.xbias.na2)={vdd-0.53}
 .nodeset v(xdut.xbias.nc1)=0.46 v(xdut.xbias.nc2)={vdd-0.53}
-.nodeset v(xdut.xbias.nb1)=0.3 v(xdut.xbias.nb2)={vdd-0.57} v(xdut.xbias.rx)=0.75
+.nodeset v(xdut.xbias.nb1)=0.3 v(xdut.xbias.nb2)={1.2*vdd-0.8} v(xdut.xbias.rx)=0.75
 .nodeset v(xdut.xbias.nq1)={vdd-0.35} v(xdut.xbias.nq2)={vdd-0.7} v(xdut.xbias.nq3)={vdd-0.35}
 .nodeset v(xdut.xbias.nsa)=0.33 v(xdut.xbias.nsb)=0.56 v(xdut.vb1)=0.5
 .nodeset v(xdut.xbias.ra0)=0.25 v(xdut.xbias.rc)=0.25 v(xdut.xbias.rb)=0.07 v(xdut.xbias.cas)={0.84*vdd}
 .nodeset v(bbip)={vdd/2} v(bbin)={vdd/2} v(xdut.xotai.cmfb)={vdd-0.72}
 .nodeset v(bbqp)={vdd/2} v(bbqn)={vdd/2} v(xdut.xotaq.cmfb)={vdd-0.72}
+.nodeset v(xdut.xotai.x1)={vdd-0.45} v(xdut.xotai.x2)={vdd-0.45}
+.nodeset v(xdut.xotaq.x1)={vdd-0.45} v(xdut.xotaq.x2)={vdd-0.45}
 
 .control
 set noaskquit

@@ -64,15 +64,18 @@ LBBI ifip ifin 100n
 LBBQ ifqp ifqn 100n
 
 * LIVE-STATE HINTS
-* As in the lna bench: with them the operating points converge directly, without gmin stepping.
+* As in the lna bench, with them the operating points converge directly at every corner, without gmin
+* stepping. The cold corners need the hints on nb2 and on the OTAs' first-stage outputs.
 .nodeset v(xbias.na1)=0.46 v(xbias.na2)={vdd-0.53}
 .nodeset v(xbias.nc1)=0.46 v(xbias.nc2)={vdd-0.53}
-.nodeset v(xbias.nb1)=0.3 v(xbias.nb2)={vdd-0.57} v(xbias.rx)=0.75
+.nodeset v(xbias.nb1)=0.3 v(xbias.nb2)={1.2*vdd-0.8} v(xbias.rx)=0.75
 .nodeset v(xbias.nq1)={vdd-0.35} v(xbias.nq2)={vdd-0.7} v(xbias.nq3)={vdd-0.35}
 .nodeset v(xbias.nsa)=0.33 v(xbias.nsb)=0.56 v(vb1)=0.5
 .nodeset v(xbias.ra0)=0.25 v(xbias.rc)=0.25 v(xbias.rb)=0.07 v(xbias.cas)={0.84*vdd}
 .nodeset v(bbip)={vdd/2} v(bbin)={vdd/2} v(xotai.cmfb)={vdd-0.72}
 .nodeset v(bbqp)={vdd/2} v(bbqn)={vdd/2} v(xotaq.cmfb)={vdd-0.72}
+.nodeset v(xotai.x1)={vdd-0.45} v(xotai.x2)={vdd-0.45}
+.nodeset v(xotaq.x1)={vdd-0.45} v(xotaq.x2)={vdd-0.45}
 
 * SOLVER
 * Options stand on a .options line because reset drops those set in the control block. The integration is
@@ -107,8 +110,8 @@ alterparam held = 0
 * The RF current is the fundamental of the four switch currents together, projected on the LO's cosine and
 * sine; each channel's baseband current is its pair's difference, averaged. The last 10 LO periods are read,
 * and the 10 before them show the settling. The gates' mean level settles through 10 kohm and 1 pF; 20 ns
-* reads k_rf * k_bb within 0.04% of a 41 ns run at tt and at ff_cold. The 6 ps step ceiling is the chain's;
-* against 4 ps it moves k_rf * k_bb by 0.1% at tt, as the chain's own gain moves, in 0.7 of the time.
+* reads k_rf * k_bb within 0.04% of a 41 ns run at tt and at ff_cold. Against a 4 ps step ceiling,
+* 6 ps moves k_rf * k_bb by 0.1% at tt in 0.7 of the time; 8 ps saves only another 0.05 of it.
 foreach ph 0 120 240
   alterparam phase = $ph
   reset

@@ -467,3 +467,29 @@ joined and the schematic bias, gatebias and tia_fb, at tt unless marked.
   the extracted quad and tia_fb is about 1.1 times that of the earlier netlists in the same cut, and the
   quad bench and the faults' rebuilds add about 40 minutes, so most of the rise is not explained yet. Not
   fixed; the row stays in `signoff/pending`.
+- **Cause of the doubled CPU time: the machine under load.** Run D's tt chain deck, rerun alone on this
+  machine, took 640 s of CPU against 1381 s of wall time in run D. A 100 ns, one-phase cut of the same deck
+  took 58 to 61 s alone or two side by side, and 84 to 89 s each with four, 81 to 86 s with six and 82 to 115 s
+  (mean 101 s) with eight side by side. Eight runs at once therefore cost 1.47 times the CPU time of one, and
+  the machine gives about 4.8 times the throughput of one run, not 8. The earlier clean-clone runs' chain
+  times (480 to 653 s at 4 ps) cannot be reached by these netlists on this machine under load, whose 4 ps run
+  of the same deck took 678 to 781 s with eight side by side.
+- **Bench options that never took effect.** `reset` drops every option set in a control block, which ngspice
+  does silently. The chain and quad benches set `method=gear reltol=1e-4` before their phase loops, so every
+  chain, trim, p1db and quad figure so far came from ngspice's defaults (trapezoidal, reltol 1e-3): a 5 ns cut
+  of the chain deck gave the same 1170 time points and 3020 iterations with and without the line, and 1706 and
+  5029 with the options on a `.options` line. The void lines are gone, and the decks say which integration
+  they use. The slow ramps of the startup and ota_startup benches run after a `reset` too and now say that
+  they run at the defaults; their rows are met there.
+- **Attempt 2: the solver, the netlist and the scripts.** The figures stay the same in each step.
+  - KLU in place of Sparse in the chain and quad decks, which have no `.noise`: the same iterations and the
+    same figures to every printed digit, in 0.85 of the time (a 20 ns profile with `perf` put 17% of the time
+    in Sparse's factorization; the quad bench at tt took 53.4 s against 62.1 s).
+  - Dummies with all four terminals on one net carry no current and their capacitances are shorted, yet each
+    was a PSP evaluation at every time point. `rxfe/merge.py` leaves them out (one in the quad, one in each
+    OTA, 3 of 113 devices). Mismatch draws follow the device order, so each fixed-seed sample is a new draw.
+  - The quad bench takes a 6 ps step ceiling instead of 4 ps: 37.4 s against 53.4 s at tt, with k_rf·k_bb
+    0.1% higher (8 ps: 34.6 s and 0.17%).
+  - The lna bench's script summed the noise shares with a search over every pair of device names: 167 s for
+    the 19 noise summaries of one run, on every corner and crossing. A search over each name's own prefixes
+    gives the same figures in 0.9 s.
