@@ -493,3 +493,12 @@ joined and the schematic bias, gatebias and tia_fb, at tt unless marked.
   - The lna bench's script summed the noise shares with a search over every pair of device names: 167 s for
     the 19 noise summaries of one run, on every corner and crossing. A search over each name's own prefixes
     gives the same figures in 0.9 s.
+  - The lna and quad benches' live-state hints were set at tt, so at the cold corners and crossings every
+    operating point of the lna bench went through gmin stepping, some also through source stepping (45 and
+    4 at ss_cold, 45 and 25 at ss_bcs_cold). With nb2 following vdd more steeply and hints on the OTAs'
+    first-stage outputs, all four corners and seven crossings converge directly: ss_cold 59.0 to 9.4 s,
+    ff_wcs_cold 74.0 to 8.5 s and ss_bcs_cold 101.4 to 9.4 s, the quad bench at ss_cold 38.1 to 30.6 s.
+    ngspice cannot use the temperature in a `.nodeset` value. The figures agree with the earlier runs within
+    2.3e-5 except at ss_cold, ff_hot_low and ff_wcs_cold (up to 1.5e-3, for example nf_code_5_db 3.0167 to
+    3.0122 at ff_wcs_cold), where a run with reltol 1e-5 showed that both solutions lie within the
+    operating point's tolerance.
