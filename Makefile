@@ -23,9 +23,12 @@ export KLAYOUT_PATH
 
 layout: $(LAYOUTS) $(MERGED)
 
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder and
+# deletes them once loaded, so KLayout processes that start together (the planted faults' rebuilds) can
+# break each other. Each run gets a temporary folder of its own.
 build/gds/%.gds: layout/%.py
 	@mkdir -p $(@D)
-	klayout -zz -rd output=$@ -r $<
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch klayout -zz -rd output=$@ -r $<; status=$$?; rm -rf $$scratch; exit $$status
 
 # Magic writes one device a finger, which makes the receiver's transients about three times slower.
 # The receiver simulates the same netlist with the parallel fingers joined.
@@ -48,10 +51,12 @@ test: $(VENV)/ready
 
 # The configurations run side by side, so that the short ones fill the cores that the receiver's long
 # transients leave idle; each report is printed whole once all have finished. A missing status fails.
+# Each has a temporary folder of its own, for the PCell library's fixed file names (above).
 signoff: $(VENV)/ready layout
 	@mkdir -p build/signoff; \
 	for config in $(CONFIGS); do name=$$(basename $$config .toml); rm -f build/signoff/$$name.status; \
-		{ signoff run $$config > build/signoff/$$name.out 2>&1; echo $$? > build/signoff/$$name.status; } & \
+		{ scratch=$$(mktemp -d); TMPDIR=$$scratch signoff run $$config > build/signoff/$$name.out 2>&1; \
+		  echo $$? > build/signoff/$$name.status; rm -rf $$scratch; } & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); cat build/signoff/$$name.out; \
 		[ "$$(cat build/signoff/$$name.status 2>/dev/null)" = 0 ] || { echo "signoff run $$config failed"; status=1; }; \
