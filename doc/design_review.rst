@@ -411,9 +411,10 @@ and ``tia_fb`` extracted, named in ``doc/failures.md``) and from the clean-clone
    * - T2
      - CI takes 30.7 minutes (1839 s) and 203 CPU minutes on 8 cores.
      - medium
-     - The long transients keep 300 ns a phase and take a 6 ps step ceiling (D4); ``spice.run`` has no
-       time-out of its own, so a loaded machine slows a run but does not stop it. Not yet met: the clean-clone
-       run of commit 353efb6 took 3654 s and 413 CPU minutes, for a cause not yet established (README).
+     - The long transients keep 300 ns a phase and take a 10 ps step ceiling (D4), KLU, and netlists without
+       void dummies; the configurations run side by side. Not yet met after three recorded attempts: the
+       clean-clone run of commit 2eeeaa5 took 1933 s and 188 CPU minutes, most of it the 16 long transients at
+       about 500 s each on this machine under load (README, ``doc/failures.md``).
      - The wall and CPU times of ``.ci/run`` under ``/usr/bin/time -v`` in the README; the row
        ``ci-wall-time`` in ``signoff/pending``.
    * - D1
@@ -446,9 +447,9 @@ and ``tia_fb`` extracted, named in ``doc/failures.md``) and from the clean-clone
    * - D4
      - A 250 ns phase would read chain_settling near 0.053 dB at ss_hot while the gain moves only 0.016 dB.
      - medium
-     - 300 ns stays and the step ceiling goes from 4 to 6 ps. Against 4 ps the gain moved +0.005, +0.010 and
-       +0.009 dB (I) at tt, ss_cold and ss_hot, and the settling read 0.0042, 0.0152 and 0.0155 dB
-       (``signoff sim`` of the chain bench at both ceilings); the runs took about 0.6 of the time.
+     - 300 ns stays and the step ceiling goes from 4 to 10 ps. Against 4 ps the gain moved +0.0075, +0.0197
+       and +0.0182 dB (I) at tt, ss_cold and ss_hot, and the settling read 0.0041 to 0.0156 dB (run D's chain
+       decks at 4, 8, 10 and 12 ps; 8 and 12 ps moved the gain by more than 0.02 dB).
      - Row ``chain_settling`` at every corner.
    * - D5
      - Quantization 0.34, table 0.05 and model 0.25 dB do not fit the 0.6 dB of the trimmed-gain budget.

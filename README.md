@@ -58,8 +58,8 @@ the same GDS extracted with capacitance only (`signoff extract -D parasitics=c`)
 ## Results
 
 The datasheet, `doc/datasheet.md`, has the ports, operating conditions, trim procedure, model and plots.
-Every figure below comes from the `signoff run` of commit 353efb6 made by `.ci/run` on a clean clone with an
-empty HOME on 2026-12-23 (run D), with `lna`, `mixer_quad`, `ota` and `tia_fb` extracted from their layouts
+Every figure below comes from the `signoff run` of commit 2eeeaa5 made by `.ci/run` on a clean clone with an
+empty HOME on 2026-12-23 (run F), with `lna`, `mixer_quad`, `ota` and `tia_fb` extracted from their layouts
 (capacitance, fingers joined) and `bias` and `gatebias` as schematics. Its verdict for `signoff/rxfe.toml` was
 SIGNOFF OPEN, with only the noise-feedback row of `signoff/pending` open, and the five other configurations
 gave SIGNOFF PASS. No schematic-only run was made of this version. The I/Q figures come from the same three
@@ -68,17 +68,17 @@ step from code 8 at that corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- | --- |
-| Conversion gain after trim, I (dB) | 32 to 34; 32.4 to 33.6 | 32.96 | 32.82 | 33.33 | 32.91 |
+| Conversion gain after trim, I (dB) | 32 to 34; 32.4 to 33.6 | 32.97 | 32.83 | 33.34 | 32.91 |
 | Conversion gain after trim, Q (dB) | 32 to 34; 32.4 to 33.6 | 32.97 | 32.82 | 33.33 | 32.92 |
-| Image rejection (dB) | at least 30 | 67.1 | 66.9 | 66.7 | 65.8 |
-| I/Q gain error (dB) | -0.05 to 0.05 | 0.0050 | 0.0034 | 0.0049 | 0.0067 |
-| I/Q phase error (deg) | -0.5 to 0.5 | -0.038 | -0.046 | -0.042 | -0.039 |
-| Model's reading at code 8 (dB) | 29.5 to 36.5 | 32.96 | 33.98 | 32.68 | 32.93 |
+| Image rejection (dB) | at least 30 | 70.5 | 64.1 | 70.0 | 62.3 |
+| I/Q gain error (dB) | -0.05 to 0.05 | 0.0043 | -0.0091 | -0.0029 | 0.0132 |
+| I/Q phase error (deg) | -0.5 to 0.5 | -0.019 | -0.038 | -0.031 | -0.016 |
+| Model's reading at code 8 (dB) | 29.5 to 36.5 | 32.97 | 33.99 | 32.69 | 32.93 |
 | Selected code |  | 8 | 6 | 9 | 8 |
-| Model gain minus transistor gain, I (dB) | at most 1; 0.2 | 0.0005 | 0.025 | 0.023 | 0.013 |
-| Model gain minus transistor gain, Q (dB) |  | 0.0055 | 0.029 | 0.027 | 0.0062 |
-| Commutation factors k_rf / k_bb (quad bench) |  | 0.936 / 0.458 | 0.916 / 0.460 | 0.917 / 0.459 | 0.947 / 0.456 |
-| Gain at code 8, untrimmed, I (dB) | 29.5 to 36.5; 32 to 34 at tt | 32.96 | 34.00 | 32.71 | 32.91 |
+| Model gain minus transistor gain, I (dB) | at most 1; 0.2 | 0.0061 | 0.026 | 0.021 | 0.023 |
+| Model gain minus transistor gain, Q (dB) |  | 0.0018 | 0.016 | 0.018 | 0.0094 |
+| Commutation factors k_rf / k_bb (quad bench) |  | 0.937 / 0.457 | 0.918 / 0.459 | 0.918 / 0.459 | 0.948 / 0.456 |
+| Gain at code 8, untrimmed, I (dB) | 29.5 to 36.5; 32 to 34 at tt | 32.97 | 34.01 | 32.72 | 32.91 |
 | Gain at code 8, untrimmed, Q (dB) |  | 32.97 | 34.00 | 32.71 | 32.92 |
 | DSB noise figure at 1 MHz, with folding (dB, model estimate) | at most 7 | 5.37 | 5.06 | 5.95 | 4.26 |
 | DSB noise figure without folding (dB, model estimate) |  | 5.21 | 4.90 | 5.80 | 4.11 |
@@ -95,7 +95,7 @@ step from code 8 at that corner.
 | OTA differential phase margin (deg) | at least 55 | 72.8 | 76.6 | 78.8 | 63.6 |
 | OTA common-mode phase margin (deg) | at least 55 | 81.2 | 79.4 | 77.6 | 79.3 |
 | Start-up ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
-| Chain settling over the last 50 ns (dB) | at most 0.05 | 0.0042 | 0.0152 | 0.0155 | 0.0011 |
+| Chain settling over the last 50 ns (dB) | at most 0.05 | 0.0041 | 0.0154 | 0.0156 | 0.0009 |
 | Power, code 8, both channels (mW) | at most 6 | 5.40 |  |  |  |
 | Largest switch VGS (V) | at most 1.65 | 1.20 | 1.17 | 1.15 | 1.23 |
 | Largest switch VGD (V) | at most 1.65 | 1.20 | 1.16 | 1.15 | 1.23 |
@@ -108,11 +108,11 @@ step from code 8 at that corner.
 | TIA transimpedance (ohm) |  | 3132 | 3430 | 3416 | 2850 |
 | Baseband output noise at 1 MHz (nV/sqrt(Hz)) |  | 31.0 | 29.4 | 35.8 | 24.6 |
 | Table error at code 0 / 15 (dB) |  | 0.32 / -0.34 | 0.40 / -0.04 | 0.46 / -0.22 | 0.14 / -0.16 |
-| Gain after trim, five mismatch samples at tt, I / Q (dB) | 32.4 to 33.6 | 32.84 to 33.11 / 32.85 to 33.06 | | | |
-| Model error, five samples (dB) | at most 0.2 | 0.028 to 0.084 | | | |
-| Image rejection, five mismatch samples (dB) | at least 30 (budget 40) | 48.2 to 56.5 | | | |
+| Gain after trim, five mismatch samples at tt, I / Q (dB) | 32.4 to 33.6 | 32.61 to 33.21 / 32.68 to 33.10 | | | |
+| Model error, five samples (dB) | at most 0.2 | 0.038 to 0.105 | | | |
+| Image rejection, five mismatch samples (dB) | at least 30 (budget 40) | 44.1 to 67.2 | | | |
 | Trim yield, five samples (model) | 1 | 1 | | | |
-| Input 1 dB compression, both channels (dBm) | at least -24 (stretch -30) | -20.1 | | | |
+| Input 1 dB compression, both channels (dBm) | at least -24 (stretch -30) | -20.2 | | | |
 
 The noise figures come from `.noise` with one switch held on (I+, the other three off), so they are estimates
 for the clocked circuit. The DSB and SSB figures are the model's, which cascades the LNA's figure at the
@@ -123,25 +123,25 @@ the closest to its limit, because the OTA's input noise rises to 5.63 nV/sqrt(Hz
 The trim now lands on 33 dB. The model carries two commutation factors from the quad bench: k_rf, the RF
 current into the switches with the LO running over that into the held-on switch, and k_bb, the baseband
 current per RF current. The LO crossings leave two switches part-on four times a period, so the switches take
-only 0.92 to 0.95 of the held switch's RF current, and each channel passes 0.456 to 0.460 of it to baseband
+only 0.92 to 0.95 of the held switch's RF current, and each channel passes 0.456 to 0.459 of it to baseband
 against the ideal √2/π (0.450). With both factors the model reads within 0.03 dB of the transistors at the
-four corners (0.36 to 0.53 dB before), and the trimmed gain is 32.82 to 33.33 dB at the corners and 32.84 to
-33.11 dB over the five samples.
+four corners (0.36 to 0.53 dB before), and the trimmed gain is 32.83 to 33.34 dB at the corners and 32.61 to
+33.21 dB over the five samples.
 
-The drawn quad and `tia_fb` leave the I/Q balance at 0.0034 to 0.0067 dB and -0.038 to -0.046 degrees at the
-four corners, against 0.05 dB and 0.5 degree for the wiring, so the image rejection is 65.8 to 67.1 dB without
-mismatch and 48.2 to 56.5 dB over the five samples. The quad's four on-resistances differ by at most 0.21%
+The drawn quad and `tia_fb` leave the I/Q balance within 0.014 dB and 0.04 degree at the
+four corners, against 0.05 dB and 0.5 degree for the wiring, so the image rejection is 62.3 to 70.5 dB without
+mismatch and 44.1 to 67.2 dB over the five samples. The quad's four on-resistances differ by at most 0.21%
 with wire resistance extracted (`signoff/mixer_quad.toml`), and the two sides of `tia_fb` by less than 0.01%
 in Rf and RC corner (`signoff/tia_fb.toml`).
 
 Power at tt, code 8, is 5.40 mW from 1.2 V: the LNA draws 3.18 mA, each OTA 0.56 mA, the bias cell
 0.188 mA with the OTAs' 10 uA references and the gate bias 0.004 mA (chain bench, one supply meter a block).
-The input 1 dB compression point at tt is -20.1 dBm with both channels running (row
+The input 1 dB compression point at tt is -20.2 dBm with both channels running (row
 `input_p1db_both_channels`, at least -24 dBm); the LNA's RF current into the switches compresses first.
 
 The crossings of `signoff/crossings.toml` run the lna, ota and startup benches on the drawn core at ff with
 bcs passives at 85 C and both 1.08 V and 1.32 V, ss transistors with bcs passives at -40 C and at 85 C, ff
-transistors with wcs passives, and tt with wcs and with bcs passives. Every row there was met in run D: the
+transistors with wcs passives, and tt with wcs and with bcs passives. Every row there was met in run F: the
 trim reach is at least 3.71 dB (ff at 85 C and 1.32 V, 3.71 dB down and 3.86 dB up), and the OTA's
 common-mode margin at least 73.1 degrees. The trim bench was not run at the crossings in this version.
 
@@ -179,26 +179,34 @@ the verdict is at best SIGNOFF OPEN.
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 353efb6 (run D), under `/usr/bin/time -v` with an empty HOME on this
-8-core machine, took 3654 s of wall time and 413 CPU minutes (24570 s user, 191 s system), against the
-25 minutes and 170 CPU minutes aimed at. Both are missed, and the row `ci-wall-time` stays in
-`signoff/pending`. Of the wall time, `signoff run` of `signoff/rxfe.toml` took 2818 s for its rows and 314 s
-for its three planted faults, whose model runs now rebuild the drawn core first. The long path is still the
-trim bench: its four corners ran with the four chain runs and the three p1db levels, ten long transients on
-eight cores, and its five mismatch samples only after them.
+`.ci/run` on a clean clone of commit 2eeeaa5 (run F), under `/usr/bin/time -v` with an empty HOME on this
+8-core machine, took 1933 s of wall time and 188 CPU minutes (11197 s user, 98 s system), against the 25
+minutes and 170 CPU minutes aimed at. Both are still missed, and the row `ci-wall-time` stays in
+`signoff/pending`. Another worker's short ngspice runs took about 800 s of CPU on the same machine during
+run F. The run before it (run E, commit 4af0e52) took 2043 s and 201 CPU minutes and failed, because the
+kit's PCell library of two planted faults' rebuilds broke each other (`doc/failures.md`).
 
-The step ceiling of the long transients went from 4 ps to 6 ps, with the run length kept at 300 ns a phase.
-Against 4 ps the gain moved by +0.005, +0.010 and +0.009 dB at tt, ss_cold and ss_hot, and chain_settling
-read 0.0042, 0.0152 and 0.0155 dB (`signoff sim` of the chain bench at both ceilings on the drawn quad and
-`tia_fb`). A 30 ns, one-phase cut of the chain deck, run with ngspice's own statistics on this machine, takes
-6965 time points at 6 ps against 9380 at 4 ps. Per time point, the extracted quad and `tia_fb` cost about 1.1
-times the netlists of commit 1f9f261 (two drawn pair cells, a schematic `tia_fb`), so a chain phase now costs about 0.83 of what the earlier
-design's would on the same machine. The CPU time of run D is nevertheless twice that of the earlier clean-clone
-run (203 minutes). Its chain runs took about 1000 s each with a core to themselves (the five samples') and
-about 1400 s with ten long transients on eight cores, against 480 to 653 s in the clean-clone run of commit
-783bbe2, while the same 30 ns cut
-of the chain deck of commit 1f9f261 took 44.9 s here against 37.1 s for run D's deck (four cuts run side by
-side). That points to a slower machine rather than to the design, but it was not checked further. The added
-quad bench (26 runs of about 75 s with the faults' model runs) and the faults' rebuilds of the drawn core
-account for about 40 of the 210 added minutes. A 2-core machine would need
-roughly four hours; that was not run.
+The six configurations now run side by side. `signoff run` of `signoff/rxfe.toml` took 1756 s for its rows
+and 133 s for its three planted faults. Of run F's CPU time, the 16 long transients (the chain bench at four
+corners, the trim bench's receiver runs at four corners and five samples, and the three p1db levels) took
+7979 s, about 500 s each, and everything else about 3300 s (each process's CPU time read every 2 s from
+/proc while the run went on).
+
+Against run D (commit 353efb6, 3654 s and 413 CPU minutes) three things cut the time, each recorded in
+`doc/failures.md` with the comparison that allowed it:
+
+- The step ceiling of the long transients went from 6 to 10 ps, with the run length kept at 300 ns a phase.
+  Against the earlier 4 ps, the I gain moved by +0.0075, +0.0197 and +0.0182 dB at tt, ss_cold and ss_hot,
+  and chain_settling read 0.0041 to 0.0156 dB. The LO sources' breakpoints set most time points, so a phase
+  takes 49,800 points against 69,600 at 6 ps and 93,700 at 4 ps.
+- KLU solves the chain and quad decks in 0.85 of the time with the same figures, the quad bench runs at 6 ps,
+  the dummies with every terminal on one net are left out of the merged netlists, the lna bench's noise
+  shares are summed in 0.9 s instead of 167 s, and the lna and quad benches' hints converge every operating
+  point directly at the cold corners.
+- The options that the chain and quad decks set in their control blocks never took effect, because `reset`
+  drops them. Every figure so far came from ngspice's defaults (trapezoidal, reltol 1e-3), and still does.
+
+Most of the doubling from the earlier 203 minutes to run D came from the machine under load. Run D's tt chain
+deck took 640 s of CPU alone on this machine and 1381 s of wall time in run D. Eight runs of one deck side by
+side cost 1.47 times the CPU time of one run alone. A 2-core machine would need roughly two hours; that was
+not run.

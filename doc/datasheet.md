@@ -110,24 +110,24 @@ the DSB one. ngspice has no periodic noise analysis, so all noise figures are es
 
 ## Results
 
-Every figure comes from the `signoff run` of commit 353efb6 made by `.ci/run` on a clean clone with an empty
-HOME (run D), with `lna`, `mixer_quad`, `ota` and `tia_fb` extracted from their layouts (capacitance, fingers
+Every figure in the table comes from the `signoff run` of commit 2eeeaa5 made by `.ci/run` on a clean clone with
+an empty HOME (run F), with `lna`, `mixer_quad`, `ota` and `tia_fb` extracted from their layouts (capacitance, fingers
 joined) and `bias` and `gatebias` as schematics. No schematic-only run was made of this version. The I and Q
 figures come from the same three tone phases.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- | --- |
-| Conversion gain after trim, I (dB) | 32 to 34; 32.4 to 33.6 | 32.96 | 32.82 | 33.33 | 32.91 |
+| Conversion gain after trim, I (dB) | 32 to 34; 32.4 to 33.6 | 32.97 | 32.83 | 33.34 | 32.91 |
 | Conversion gain after trim, Q (dB) | 32 to 34; 32.4 to 33.6 | 32.97 | 32.82 | 33.33 | 32.92 |
-| Image rejection (dB) | at least 30 | 67.1 | 66.9 | 66.7 | 65.8 |
-| I/Q gain error (dB) | -0.05 to 0.05 | 0.0050 | 0.0034 | 0.0049 | 0.0067 |
-| I/Q phase error (deg) | -0.5 to 0.5 | -0.038 | -0.046 | -0.042 | -0.039 |
-| Model's reading at code 8 (dB) | 29.5 to 36.5 | 32.96 | 33.98 | 32.68 | 32.93 |
+| Image rejection (dB) | at least 30 | 70.5 | 64.1 | 70.0 | 62.3 |
+| I/Q gain error (dB) | -0.05 to 0.05 | 0.0043 | -0.0091 | -0.0029 | 0.0132 |
+| I/Q phase error (deg) | -0.5 to 0.5 | -0.019 | -0.038 | -0.031 | -0.016 |
+| Model's reading at code 8 (dB) | 29.5 to 36.5 | 32.97 | 33.99 | 32.69 | 32.93 |
 | Selected code |  | 8 | 6 | 9 | 8 |
-| Model gain minus transistor gain, I (dB) | at most 1; 0.2 | 0.0005 | 0.025 | 0.023 | 0.013 |
-| Model gain minus transistor gain, Q (dB) |  | 0.0055 | 0.029 | 0.027 | 0.0062 |
-| Commutation factors k_rf / k_bb (quad bench) |  | 0.936 / 0.458 | 0.916 / 0.460 | 0.917 / 0.459 | 0.947 / 0.456 |
-| Gain at code 8, untrimmed, I (dB) | 29.5 to 36.5; 32 to 34 at tt | 32.96 | 34.00 | 32.71 | 32.91 |
+| Model gain minus transistor gain, I (dB) | at most 1; 0.2 | 0.0061 | 0.026 | 0.021 | 0.023 |
+| Model gain minus transistor gain, Q (dB) |  | 0.0018 | 0.016 | 0.018 | 0.0094 |
+| Commutation factors k_rf / k_bb (quad bench) |  | 0.937 / 0.457 | 0.918 / 0.459 | 0.918 / 0.459 | 0.948 / 0.456 |
+| Gain at code 8, untrimmed, I (dB) | 29.5 to 36.5; 32 to 34 at tt | 32.97 | 34.01 | 32.72 | 32.91 |
 | Gain at code 8, untrimmed, Q (dB) |  | 32.97 | 34.00 | 32.71 | 32.92 |
 | DSB noise figure at 1 MHz, with folding (dB, model estimate) | at most 7 | 5.37 | 5.06 | 5.95 | 4.26 |
 | DSB noise figure without folding (dB, model estimate) |  | 5.21 | 4.90 | 5.80 | 4.11 |
@@ -144,7 +144,7 @@ figures come from the same three tone phases.
 | OTA differential phase margin (deg) | at least 55 | 72.8 | 76.6 | 78.8 | 63.6 |
 | OTA common-mode phase margin (deg) | at least 55 | 81.2 | 79.4 | 77.6 | 79.3 |
 | Start-up ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
-| Chain settling over the last 50 ns (dB) | at most 0.05 | 0.0042 | 0.0152 | 0.0155 | 0.0011 |
+| Chain settling over the last 50 ns (dB) | at most 0.05 | 0.0041 | 0.0154 | 0.0156 | 0.0009 |
 | Power, code 8, both channels (mW) | at most 6 | 5.40 |  |  |  |
 | Largest switch VGS (V) | at most 1.65 | 1.20 | 1.17 | 1.15 | 1.23 |
 | Largest switch VGD (V) | at most 1.65 | 1.20 | 1.16 | 1.15 | 1.23 |
@@ -157,28 +157,30 @@ figures come from the same three tone phases.
 | TIA transimpedance (ohm) |  | 3132 | 3430 | 3416 | 2850 |
 | Baseband output noise at 1 MHz (nV/sqrt(Hz)) |  | 31.0 | 29.4 | 35.8 | 24.6 |
 | Table error at code 0 / 15 (dB) |  | 0.32 / -0.34 | 0.40 / -0.04 | 0.46 / -0.22 | 0.14 / -0.16 |
-| Gain after trim, five mismatch samples at tt, I / Q (dB) | 32.4 to 33.6 | 32.84 to 33.11 / 32.85 to 33.06 | | | |
-| Model error, five samples (dB) | at most 0.2 | 0.028 to 0.084 | | | |
-| Image rejection, five mismatch samples (dB) | at least 30 (budget 40) | 48.2 to 56.5 | | | |
+| Gain after trim, five mismatch samples at tt, I / Q (dB) | 32.4 to 33.6 | 32.61 to 33.21 / 32.68 to 33.10 | | | |
+| Model error, five samples (dB) | at most 0.2 | 0.038 to 0.105 | | | |
+| Image rejection, five mismatch samples (dB) | at least 30 (budget 40) | 44.1 to 67.2 | | | |
 | Trim yield, five samples (model) | 1 | 1 | | | |
-| Input 1 dB compression, both channels (dBm) | at least -24 (stretch -30) | -20.1 | | | |
+| Input 1 dB compression, both channels (dBm) | at least -24 (stretch -30) | -20.2 | | | |
 
-Every row of run D is met except the noise-feedback ratio, which is out of reach with three recorded attempts
+Every row of run F is met except the noise-feedback ratio, which is out of reach with three recorded attempts
 and stays listed in `signoff/pending` with its best figure. The stretch Ls ratio of 1.5 is missed at three
-corners. Over the five mismatch samples at tt the trimmed gain is 32.84 to 33.11 dB (I) and 32.85 to
-33.06 dB (Q), the model error 0.028 to 0.084 dB, and the image rejection 48.2 to 56.5 dB. The compression point
-at tt is -20.1 dBm with both channels running, and the LNA's RF current into the switches compresses first.
+corners. Over the five mismatch samples at tt the trimmed gain is 32.61 to 33.21 dB (I) and 32.68 to
+33.10 dB (Q), the model error 0.038 to 0.105 dB, and the image rejection 44.1 to 67.2 dB. Since the dummies
+with every terminal on one net left the merged netlists, each fixed seed draws other mismatch than in run D,
+so these samples are not run D's. The compression point
+at tt is -20.2 dBm with both channels running, and the LNA's RF current into the switches compresses first.
 
 The OTA's input pair and its loads make about nine tenths of the baseband noise, flicker noise included at
 1 MHz, and the feedback resistors the rest. The model reads the gain within 0.03 dB of the transistors at the
 four corners, because it takes the commutation factors k_rf and k_bb of the quad bench at each corner. The
-drawn quad and `tia_fb` keep the I/Q gain error at 0.007 dB or less and the phase error at 0.05 degree or less
+drawn quad and `tia_fb` keep the I/Q gain error at 0.014 dB or less and the phase error at 0.04 degree or less
 without mismatch, so the image rejection over the samples is set by the devices' random mismatch.
 
 ## Trim yield
 
 `make yield` ran 30 fixed-seed mismatch samples at tt through the block simulations and the model, on the
-circuits of run D. All 30 gave figures and all 30 were trimmed into the window. Their readings at code 8
+circuits of run D (commit 353efb6); it was not repeated on run F's netlists. All 30 gave figures and all 30 were trimmed into the window. Their readings at code 8
 spread from 31.47 to 34.20 dB (sigma 0.66 dB), the codes picked from 6 to 11, and the model's trimmed gain
 from 32.73 to 33.63 dB. The commutation factors moved little with mismatch (k_rf 0.924 to 0.948, k_bb 0.455 to
 0.461). The five samples of run D, trimmed on transistors, read 32.84 to 33.11 dB (I) and 32.85 to 33.06 dB
@@ -186,8 +188,8 @@ from 32.73 to 33.63 dB. The commutation factors moved little with mismatch (k_rf
 
 ## Plots
 
-The plots are drawn by `doc/plots.py` from run D and the yield run above (`python3 doc/plots.py RUN_FOLDER
---run ... --yield build/signoff/yield`), and each names them.
+The plots were drawn by `doc/plots.py` from run D and the yield run above (`python3 doc/plots.py RUN_FOLDER
+--run ... --yield build/signoff/yield`), and each names them. They were not redrawn from run F.
 
 | Plot | |
 | --- | --- |

@@ -502,3 +502,19 @@ joined and the schematic bias, gatebias and tia_fb, at tt unless marked.
     2.3e-5 except at ss_cold, ff_hot_low and ff_wcs_cold (up to 1.5e-3, for example nf_code_5_db 3.0167 to
     3.0122 at ff_wcs_cold), where a run with reltol 1e-5 showed that both solutions lie within the
     operating point's tolerance.
+- **Attempt 3: a 10 ps step ceiling and the configurations side by side.** The tt, ss_cold and ss_hot chain
+  decks of run D ran at 4, 8, 10 and 12 ps, eight at a time with KLU. Against 4 ps the I gain moved by
+  +0.0091, +0.0216 and +0.0189 dB at 8 ps, +0.0075, +0.0197 and +0.0182 dB at 10 ps and +0.0084, +0.0140 and
+  +0.0208 dB at 12 ps (Q by at most 0.0136 dB), with chain_settling at 0.0156 dB or less. The change does not
+  fall steadily with the ceiling, because the LO sources' eight breakpoints a period set most time points
+  (93,700 a phase at 4 ps, 57,850 at 8, 49,800 at 10, about 47,000 at 12). Only 10 ps meets the 0.02 dB
+  gate at all three corners, by 0.0003 dB at ss_cold, and it was adopted. The six configurations also run
+  side by side. `.ci/run` on a clean clone of commit 4af0e52 (run E) then took 2043 s and 201 CPU minutes
+  and failed: two planted faults rebuilt the layouts at once, and the kit's PCell library, which writes its
+  preprocessed modules under fixed names in the temporary folder and deletes them once loaded, broke one
+  KLayout run (`/tmp/bondpad_code_pre.py` missing). Each KLayout run and each configuration now has a
+  temporary folder of its own. Run F, on a clean clone of commit 2eeeaa5, was green in 1933 s and 188 CPU
+  minutes, while another worker's short runs took about 800 s of CPU beside it. The 16 long transients took
+  7979 s of it, about 500 s each with eight or more runs side by side. Still missed; the row stays in
+  `signoff/pending`. Not tried: the three phases of the trim and p1db runs side by side (the long path, not
+  the CPU time), and p1db with two levels instead of three.
