@@ -107,7 +107,7 @@ step from code 8 at that corner.
 | Translated source resistance (ohm) |  | 1125 | 1194 | 1308 | 1005 |
 | TIA transimpedance (ohm) |  | 3132 | 3430 | 3416 | 2850 |
 | Baseband output noise at 1 MHz (nV/sqrt(Hz)) |  | 31.0 | 29.4 | 35.8 | 24.6 |
-| Table error at code 0 / 15 (dB) |  | 0.32 / -0.34 | 0.40 / -0.04 | 0.46 / -0.22 | 0.14 / -0.16 |
+| Table error at code 0 / 15 (dB) |  | 0.32 / -0.34 | 0.40 / -0.03 | 0.46 / -0.22 | 0.14 / -0.16 |
 | Gain after trim, five mismatch samples at tt, I / Q (dB) | 32.4 to 33.6 | 32.61 to 33.21 / 32.68 to 33.10 | | | |
 | Model error, five samples (dB) | at most 0.2 | 0.038 to 0.105 | | | |
 | Image rejection, five mismatch samples (dB) | at least 30 (budget 40) | 44.1 to 67.2 | | | |
@@ -183,8 +183,9 @@ the verdict is at best SIGNOFF OPEN.
 8-core machine, took 1933 s of wall time and 188 CPU minutes (11197 s user, 98 s system), against the 25
 minutes and 170 CPU minutes aimed at. Both are still missed, and the row `ci-wall-time` stays in
 `signoff/pending`. Another worker's short ngspice runs took about 800 s of CPU on the same machine during
-run F. The run before it (run E, commit 4af0e52) took 2043 s and 201 CPU minutes and failed, because the
-kit's PCell library of two planted faults' rebuilds broke each other (`doc/failures.md`).
+run F. The run before it (run E, commit 4af0e52) took 2043 s and 201 CPU minutes and failed: two planted
+faults rebuilt the layouts at once, and the kit's PCell library, which uses fixed temporary file names,
+broke one of the KLayout runs (`doc/failures.md`).
 
 The six configurations now run side by side. `signoff run` of `signoff/rxfe.toml` took 1756 s for its rows
 and 133 s for its three planted faults. Of run F's CPU time, the 16 long transients (the chain bench at four

@@ -156,7 +156,7 @@ figures come from the same three tone phases.
 | Translated source resistance (ohm) |  | 1125 | 1194 | 1308 | 1005 |
 | TIA transimpedance (ohm) |  | 3132 | 3430 | 3416 | 2850 |
 | Baseband output noise at 1 MHz (nV/sqrt(Hz)) |  | 31.0 | 29.4 | 35.8 | 24.6 |
-| Table error at code 0 / 15 (dB) |  | 0.32 / -0.34 | 0.40 / -0.04 | 0.46 / -0.22 | 0.14 / -0.16 |
+| Table error at code 0 / 15 (dB) |  | 0.32 / -0.34 | 0.40 / -0.03 | 0.46 / -0.22 | 0.14 / -0.16 |
 | Gain after trim, five mismatch samples at tt, I / Q (dB) | 32.4 to 33.6 | 32.61 to 33.21 / 32.68 to 33.10 | | | |
 | Model error, five samples (dB) | at most 0.2 | 0.038 to 0.105 | | | |
 | Image rejection, five mismatch samples (dB) | at least 30 (budget 40) | 44.1 to 67.2 | | | |
