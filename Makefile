@@ -52,10 +52,16 @@ test: $(VENV)/ready
 # The configurations run side by side, so that the short ones fill the cores that the receiver's long
 # transients leave idle; each report is printed whole once all have finished. A missing status fails.
 # Each has a temporary folder of its own, for the PCell library's fixed file names (above).
+# signoff gives a configuration as many run slots as the machine has cores, and starts the runs in the order
+# of its rows. The receiver's 13 long transients (chain, trim and p1db at 300 ns a phase) would then start in
+# two waves, the mismatch samples' after the corners'; with RECEIVER_SLOTS they all start in the first minutes
+# and share the cores. Runs that wait on the store (rxfe/store.py) hold a slot and no core.
+RECEIVER_SLOTS := 16
 signoff: $(VENV)/ready layout
 	@mkdir -p build/signoff; \
 	for config in $(CONFIGS); do name=$$(basename $$config .toml); rm -f build/signoff/$$name.status; \
-		{ scratch=$$(mktemp -d); TMPDIR=$$scratch signoff run $$config > build/signoff/$$name.out 2>&1; \
+		case $$name in rxfe) slots=$(RECEIVER_SLOTS);; *) slots=$$(nproc);; esac; \
+		{ scratch=$$(mktemp -d); TMPDIR=$$scratch signoff run -j $$slots $$config > build/signoff/$$name.out 2>&1; \
 		  echo $$? > build/signoff/$$name.status; rm -rf $$scratch; } & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); cat build/signoff/$$name.out; \

@@ -1,6 +1,6 @@
 from concurrent.futures import ThreadPoolExecutor
 
-from rxfe import chain, spice
+from rxfe import blocks, chain, spice, store, trim
 from rxfe.compression import first_to_compress, input_p1db, stage_drops_db
 
 # The lowest level gives the small-signal gain; the other two bracket the knee.
@@ -11,8 +11,11 @@ root, folder, header, netlist = spice.command_environment()
 
 
 def run_level(level):
-    deck = spice.deck_from_bench(root / "benches" / "chain.sp", root, header, netlist, {"prf_dbm": level})
-    text = spice.run(deck, folder / f"level{-level}", f"level{-level}")
+    # The code is set as the trim and chain benches set it, so that the smallest level at the middle code is
+    # their run (rxfe/store.py).
+    deck = spice.deck_from_bench(root / "benches" / "chain.sp", root, header, netlist,
+                                 {"code": trim.MIDDLE_CODE, "prf_dbm": level})
+    text = store.run(deck, folder / f"level{-level}", f"level{-level}", root / blocks.STORE)
     return chain.gain_db(text), chain.stage_figures(text)
 
 

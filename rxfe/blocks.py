@@ -1,10 +1,11 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from rxfe import lna, model, noise, quad, spice, trim
+from rxfe import lna, model, noise, quad, spice, store, trim
 from rxfe.logs import read_figures
 
 HARMONICS = (1, 3, 5)
+STORE = "build/runs"  # ngspice runs kept by their inputs, shared by the benches of one project tree
 BASEBAND_FIGURES = ("transimpedance_ohm", "transimpedance_1mhz_ohm", "corner_hz", "output_noise_1mhz", "noise_gain",
                     "noise_gain_1mhz")
 BASEBAND_GROUPS = {"ota": "xota.", "rf": "xfb.", "bias": "xbias."}
@@ -117,8 +118,14 @@ class Blocks:
         self.root, self.folder, self.header, self.netlist = Path(root), Path(folder), header, netlist
 
     def run(self, bench, name, **params):
+        """One bench deck with some parameters set; a run of the same inputs by another bench is shared
+        through the store (rxfe/store.py)."""
         deck = spice.deck_from_bench(self.root / "benches" / bench, self.root, self.header, self.netlist, params)
-        return Run(spice.run(deck, self.folder / name, name), self.folder / name)
+        return Run(store.run(deck, self.folder / name, name, self.store), self.folder / name)
+
+    @property
+    def store(self):
+        return self.root / STORE
 
     def lna(self, code):
         return self.run("lna.sp", f"lna_code{code}", code=code)

@@ -172,3 +172,18 @@ def test_commutation_injection_sign():
 def test_commutation_missing_phase_fails():
     with pytest.raises(ReadingError):
         chain.commutation_figures(commutation_log().replace("rf_sin_240", "rf_sin_x"))
+
+
+def test_chain_trim_and_p1db_decks_meet_at_the_middle_code():
+    # The chain bench, the trim at the middle code and the p1db's smallest level share one run through the store
+    # only while their decks read the same; a changed default of code or prf_dbm would split them.
+    from pathlib import Path
+
+    from rxfe import spice, trim
+
+    root = Path(__file__).resolve().parent.parent
+    bench = root / "benches" / "chain.sp"
+    chain_bench = spice.deck_from_bench(bench, root, "/h", "/n", {"code": trim.MIDDLE_CODE})
+    p1db_level = spice.deck_from_bench(bench, root, "/h", "/n", {"code": trim.MIDDLE_CODE, "prf_dbm": -50})
+    assert chain_bench == p1db_level
+    assert spice.deck_from_bench(bench, root, "/h", "/n", {"code": 9}) != chain_bench
