@@ -39,10 +39,13 @@ set fast = $&fast_cm_v
 
 * SLOW RAMP
 * reset drops the options set above, so this ramp runs at ngspice's defaults (trapezoidal, reltol 1e-3)
+* The supply rises 1.2 mV in a 100 ns step, and the truncation error shortens the steps wherever a node
+* moves faster. Against a 10 ns ceiling, every slow_ figure of this bench and of the other startup bench
+* agreed within 7e-7 (relative) at the four corners and seven crossings, in about a third of the time.
 alterparam ramp=100u
 reset
 save v(vdd) v(bbp) v(bbn) v(half)
-tran 10n 120u uic
+tran 100n 120u uic
 let cm = (v(bbp) + v(bbn)) / 2
 meas tran slow_cm_v avg cm from=115u to=120u
 

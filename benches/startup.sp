@@ -75,10 +75,13 @@ meas tran fast_lna_source avg l.xdut.xcore.xls.l1#branch from=4.5u to=5u
 
 * SLOW RAMP
 * reset drops the options set above, so this ramp runs at ngspice's defaults (trapezoidal, reltol 1e-3)
+* The supply rises 1.2 mV in a 100 ns step, and the truncation error shortens the steps wherever a node
+* moves faster. Against a 10 ns ceiling, every slow_ figure of this bench and of the other startup bench
+* agreed within 7e-7 (relative) at the four corners and seven crossings, in about a third of the time.
 alterparam ramp=100u
 reset
 save v(vdd) v(bbip) v(bbin) v(bbqp) v(bbqn) v(xdut.xcore.xbias.ra0) v(xdut.xcore.xbias.rb) v(xdut.xcore.xbias.rc) v(xdut.xcore.xlna.drain) l.xdut.xcore.xls.l1#branch
-tran 10n 120u uic
+tran 100n 120u uic
 let output_cm_i = (v(bbip) + v(bbin)) / 2
 let output_cm_q = (v(bbqp) + v(bbqn)) / 2
 meas tran slow_core_a avg v(xdut.xcore.xbias.ra0) from=115u to=120u

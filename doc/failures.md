@@ -518,3 +518,34 @@ joined and the schematic bias, gatebias and tia_fb, at tt unless marked.
   7979 s of it, about 500 s each with eight or more runs side by side. Still missed; the row stays in
   `signoff/pending`. Not tried: the three phases of the trim and p1db runs side by side (the long path, not
   the CPU time), and p1db with two levels instead of three.
+- **Attempt 4: an LO without breakpoints (not adopted).** In a 30 ns cut of the tt chain deck, 4990 time
+  points took 13,810 iterations, 0.72 ms of device evaluation each; a period took 68 points, of which the
+  10 ps ceiling alone asks 41. The other 27 follow the PWL sources' eight corners a period, after each of
+  which ngspice restarts with a first-order step a tenth of the last. Four B-sources of time alone, each the
+  same trapezoid with its corners rounded over 3 ps (the linear edges convolved with a logistic pulse),
+  needed 3011 points and 8533 iterations, about 0.7 of the time with their own evaluation. But the I gain
+  moved by -0.105, -0.152 and -0.136 dB at tt, ss_cold and ss_hot (32.8616, 33.8547 and 32.5801 dB against
+  32.9665, 34.0066 and 32.7161 with the PWL sources at 10 ps), far over the 0.02 dB gate. The same B-sources
+  at a 4 ps ceiling gave 32.8684 dB at tt, so that description is settled in its step, and the 0.1 dB lies
+  between the two descriptions of one LO: the 3 ps rounding, or the first-order restarts at the PWL corners.
+  Which is nearer the circuit was not settled; the quad bench, and so the model, uses the same PWL LO as the
+  receiver runs. The PWL sources stay.
+- **Attempt 5: identical runs made once, and all long runs started at once.** Three of the 16 long
+  transients repeated another: the p1db's -50 dBm level and the trim at tt (code 8) are the chain bench's tt
+  run, and the trim at ff_cold (code 8) is the chain bench's ff_cold run. The model bench also ran the same
+  lna, baseband and quad decks as the trim at every corner and sample. `rxfe/store.py` keys each ngspice run
+  by all that it reads (the deck, every included file followed through `.include` and `.lib` with whole-line
+  comments left out, the `.spiceinit` with its OSDI models, ngspice's version); a run whose key has finished
+  takes that run's files, and runs of one key side by side wait on a lock. The chain bench became a command,
+  as trim and p1db are, to take part. And signoff, which gives a configuration one run slot a core and
+  starts the runs in the order of its rows, started the five trim samples only after the corners' long runs
+  had ended; the receiver now gets 16 slots. `.ci/run` on a clean clone of commit 338514b (run G) was green in
+  1389 s and 169.4 CPU minutes (10,042 s user, 120 s system), with every figure of every configuration equal
+  to run F's. The 13 long transients took 6971 s of CPU (about 530 s each, with more runs than cores), the
+  model bench 48 s against 546 s. Both targets were met, the CPU time by 0.6 minutes only.
+- **Attempt 6: the slow supply ramps at a 100 ns ceiling.** The startup benches' 100 us ramps ran at the
+  10 ns ceiling that their `tran 10n` line sets, 12,015 points each, on Magic's netlist of the OTA as written
+  (151 devices) in the OTA's own configuration. At 100 ns every slow_ figure of the 22 startup runs of run G
+  (OTA at its eleven corners, receiver at four corners and seven crossings) agreed within 7e-7 (relative),
+  in about a third of the time (the OTA's at tt: 15.8 s against 45 s alone). Those runs took 1087 s of CPU in
+  run G.
