@@ -58,8 +58,8 @@ the same GDS extracted with capacitance only (`signoff extract -D parasitics=c`)
 ## Results
 
 The datasheet, `doc/datasheet.md`, has the ports, operating conditions, trim procedure, model and plots.
-Every figure below comes from the `signoff run` of commit 2eeeaa5 made by `.ci/run` on a clean clone with an
-empty HOME on 2026-12-23 (run F), with `lna`, `mixer_quad`, `ota` and `tia_fb` extracted from their layouts
+Every figure below comes from the `signoff run` of commit aea94a1 made by `.ci/run` on a clean clone with an
+empty HOME on 2026-12-23 (run H; runs F and G, of commits 2eeeaa5 and 338514b, gave the same figures), with `lna`, `mixer_quad`, `ota` and `tia_fb` extracted from their layouts
 (capacitance, fingers joined) and `bias` and `gatebias` as schematics. Its verdict for `signoff/rxfe.toml` was
 SIGNOFF OPEN, with only the noise-feedback row of `signoff/pending` open, and the five other configurations
 gave SIGNOFF PASS. No schematic-only run was made of this version. The I/Q figures come from the same three
@@ -141,7 +141,7 @@ The input 1 dB compression point at tt is -20.2 dBm with both channels running (
 
 The crossings of `signoff/crossings.toml` run the lna, ota and startup benches on the drawn core at ff with
 bcs passives at 85 C and both 1.08 V and 1.32 V, ss transistors with bcs passives at -40 C and at 85 C, ff
-transistors with wcs passives, and tt with wcs and with bcs passives. Every row there was met in run F: the
+transistors with wcs passives, and tt with wcs and with bcs passives. Every row there was met in run H: the
 trim reach is at least 3.71 dB (ff at 85 C and 1.32 V, 3.71 dB down and 3.86 dB up), and the OTA's
 common-mode margin at least 73.1 degrees. The trim bench was not run at the crossings in this version.
 
@@ -179,35 +179,44 @@ the verdict is at best SIGNOFF OPEN.
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 2eeeaa5 (run F), under `/usr/bin/time -v` with an empty HOME on this
-8-core machine, took 1933 s of wall time and 188 CPU minutes (11197 s user, 98 s system), against the 25
-minutes and 170 CPU minutes aimed at. Both are still missed, and the row `ci-wall-time` stays in
-`signoff/pending`. Another worker's short ngspice runs took about 800 s of CPU on the same machine during
-run F. The run before it (run E, commit 4af0e52) took 2043 s and 201 CPU minutes and failed: two planted
-faults rebuilt the layouts at once, and the kit's PCell library, which uses fixed temporary file names,
-broke one of the KLayout runs (`doc/failures.md`).
+`.ci/run` on a clean clone of commit aea94a1 (run H), under `/usr/bin/time -v` with an empty HOME on this
+8-core machine, took 1383 s of wall time and 172.5 CPU minutes (10,226 s user, 126 s system), against the
+25 minutes and 170 CPU minutes aimed at. The run before it, on commit 338514b (run G), took 1389 s and 169.4
+CPU minutes (10,042 s user, 120 s system) for the same work and 530 s more of startup runs. The wall time is
+met and the CPU time lies within a few percent of its limit, on either side: run H's processes took 5 to 10%
+more CPU than run G's for the same runs. The row `ci-wall-time` stays in `signoff/pending` with both figures.
+Runs F, G and H gave the same figure for every row of every configuration.
 
-The six configurations now run side by side. `signoff run` of `signoff/rxfe.toml` took 1756 s for its rows
-and 133 s for its three planted faults. Of run F's CPU time, the 16 long transients (the chain bench at four
-corners, the trim bench's receiver runs at four corners and five samples, and the three p1db levels) took
-7979 s, about 500 s each, and everything else about 3300 s (each process's CPU time read every 2 s from
-/proc while the run went on).
+Of run H's CPU time, the 13 long transients (the chain bench at four corners, the trim's receiver runs at
+ss_cold, ss_hot and five samples, and two p1db levels) took 7461 s, about 570 s each with more runs than
+cores, and everything else about 2500 s (each process's CPU time read every 2 s from /proc while the run went
+on). `signoff run` of `signoff/rxfe.toml` took 1222 s for its rows and 104 s for its three planted faults.
 
-Against run D (commit 353efb6, 3654 s and 413 CPU minutes) three things cut the time, each recorded in
-`doc/failures.md` with the comparison that allowed it:
+Against run F (commit 2eeeaa5, 1933 s and 188 CPU minutes) three changes cut the time, each recorded in
+`doc/failures.md` (CI time, attempts 5 and 6) with the comparison that allowed it:
 
-- The step ceiling of the long transients went from 6 to 10 ps, with the run length kept at 300 ns a phase.
-  Against the earlier 4 ps, the I gain moved by +0.0075, +0.0197 and +0.0182 dB at tt, ss_cold and ss_hot,
-  and chain_settling read 0.0041 to 0.0156 dB. The LO sources' breakpoints set most time points, so a phase
-  takes 49,800 points against 69,600 at 6 ps and 93,700 at 4 ps.
-- KLU solves the chain and quad decks in 0.85 of the time with the same figures, the quad bench runs at 6 ps,
-  the dummies with every terminal on one net are left out of the merged netlists, the lna bench's noise
-  shares are summed in 0.9 s instead of 167 s, and the lna and quad benches' hints converge every operating
-  point directly at the cold corners.
-- The options that the chain and quad decks set in their control blocks never took effect, because `reset`
-  drops them. Every figure so far came from ngspice's defaults (trapezoidal, reltol 1e-3), and still does.
+- Runs with the same inputs are made once (`rxfe/store.py`). The chain bench's run at tt is also the p1db's
+  -50 dBm level and the trim's run wherever the trim selects code 8 (tt and ff_cold in these runs), and the
+  model bench runs the same block decks as the trim. Each ngspice run is keyed by all that it reads; a run
+  whose key has finished takes that run's files (its folder holds a `.stored` note naming the first run), and
+  runs of one key side by side wait on a lock. The chain bench runs as a command, as trim and p1db do.
+- signoff starts a configuration's runs in the order of its rows, one a core, so the trim's five mismatch
+  samples started only after the corners' long runs had ended. The receiver gets 16 run slots
+  (`RECEIVER_SLOTS` in the Makefile), and all its long runs start in the first three minutes.
+- The startup benches' slow 100 us supply ramps take a 100 ns step ceiling in place of 10 ns, with every
+  figure the same within 7e-7 (relative) at every corner and crossing.
 
-Most of the doubling from the earlier 203 minutes to run D came from the machine under load. Run D's tt chain
-deck took 640 s of CPU alone on this machine and 1381 s of wall time in run D. Eight runs of one deck side by
-side cost 1.47 times the CPU time of one run alone. A 2-core machine would need roughly two hours; that was
-not run.
+Before those, against run D (commit 353efb6, 3654 s and 413 CPU minutes), the step ceiling of the long
+transients went from 4 to 10 ps with the run length kept at 300 ns a phase (the I gain moved by +0.0075,
++0.0197 and +0.0182 dB at tt, ss_cold and ss_hot, chain_settling 0.0041 to 0.0156 dB), KLU solves the chain
+and quad decks in 0.85 of the time with the same figures, the dummies with every terminal on one net left the
+merged netlists, the lna bench's noise shares are summed in 0.9 s instead of 167 s, the benches' hints converge
+every operating point directly, and the configurations run side by side. The options that the chain and quad
+decks set in their control blocks never took effect, because `reset` drops them; every figure came from
+ngspice's defaults (trapezoidal, reltol 1e-3), and still does.
+
+The cost of a long run is set by the LO's PWL corners: 68 time points a period, of which the 10 ps ceiling
+asks 41. Breakpoint-free LO sources took 0.6 to 0.7 of the time but moved the gain by 0.016 to 0.15 dB, over
+the 0.02 dB gate (attempts 4 and 7). Eight runs side by side cost about 1.4 to 1.5 times the CPU time of one
+run alone on this machine, so the CPU time of a whole run depends on the load; a 2-core machine would need
+roughly two hours, which was not run.

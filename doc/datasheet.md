@@ -110,8 +110,8 @@ the DSB one. ngspice has no periodic noise analysis, so all noise figures are es
 
 ## Results
 
-Every figure in the table comes from the `signoff run` of commit 2eeeaa5 made by `.ci/run` on a clean clone with
-an empty HOME (run F), with `lna`, `mixer_quad`, `ota` and `tia_fb` extracted from their layouts (capacitance, fingers
+Every figure in the table comes from the `signoff run` of commit aea94a1 made by `.ci/run` on a clean clone with
+an empty HOME (run H; runs F and G, of commits 2eeeaa5 and 338514b, gave the same figures), with `lna`, `mixer_quad`, `ota` and `tia_fb` extracted from their layouts (capacitance, fingers
 joined) and `bias` and `gatebias` as schematics. No schematic-only run was made of this version. The I and Q
 figures come from the same three tone phases.
 
@@ -163,7 +163,7 @@ figures come from the same three tone phases.
 | Trim yield, five samples (model) | 1 | 1 | | | |
 | Input 1 dB compression, both channels (dBm) | at least -24 (stretch -30) | -20.2 | | | |
 
-Every row of run F is met except the noise-feedback ratio, which is out of reach with three recorded attempts
+Every row of run H is met except the noise-feedback ratio, which is out of reach with three recorded attempts
 and stays listed in `signoff/pending` with its best figure. The stretch Ls ratio of 1.5 is missed at three
 corners. Over the five mismatch samples at tt the trimmed gain is 32.61 to 33.21 dB (I) and 32.68 to
 33.10 dB (Q), the model error 0.038 to 0.105 dB, and the image rejection 44.1 to 67.2 dB. Since the dummies
@@ -179,17 +179,19 @@ without mismatch, so the image rejection over the samples is set by the devices'
 
 ## Trim yield
 
-`make yield` ran 30 fixed-seed mismatch samples at tt through the block simulations and the model, on the
-circuits of run D (commit 353efb6); it was not repeated on run F's netlists. All 30 gave figures and all 30 were trimmed into the window. Their readings at code 8
-spread from 31.47 to 34.20 dB (sigma 0.66 dB), the codes picked from 6 to 11, and the model's trimmed gain
-from 32.73 to 33.63 dB. The commutation factors moved little with mismatch (k_rf 0.924 to 0.948, k_bb 0.455 to
-0.461). The five samples of run D, trimmed on transistors, read 32.84 to 33.11 dB (I) and 32.85 to 33.06 dB
-(Q). They are listed in `doc/plots/trim_yield.csv`, which `doc/plots.py` writes.
+`make yield` ran 30 fixed-seed mismatch samples at tt through the block simulations and the model, in the
+clean clone of run H after its CI run (commit aea94a1). All 30 gave figures and all 30 were trimmed into the
+window. Their readings at code 8 spread from 30.54 to 34.18 dB (sigma 0.71 dB), the codes picked from 6 to 12,
+and the model's trimmed gain from 32.71 to 33.66 dB. The commutation factors moved little with mismatch (k_rf
+0.927 to 0.951, k_bb 0.455 to 0.460). The five samples of run H, trimmed on transistors, read 32.61 to
+33.21 dB (I) and 32.68 to 33.10 dB (Q). They are listed in `doc/plots/trim_yield.csv`, which `doc/plots.py`
+writes. The yield run before this one, on run D's circuits, read 31.47 to 34.20 dB at code 8 and also trimmed
+all 30 into the window.
 
 ## Plots
 
-The plots were drawn by `doc/plots.py` from run D and the yield run above (`python3 doc/plots.py RUN_FOLDER
---run ... --yield build/signoff/yield`), and each names them. They were not redrawn from run F.
+The plots were drawn by `doc/plots.py` from run H and the yield run above (`python3 doc/plots.py RUN_FOLDER
+--run ... --yield build/signoff/yield`), and each names them.
 
 | Plot | |
 | --- | --- |
@@ -198,9 +200,9 @@ The plots were drawn by `doc/plots.py` from run D and the yield run above (`pyth
 | ![LNA NF against code](plots/nf_code.png) | LNA noise figure at every code |
 | ![Baseband](plots/baseband.png) | TIA transimpedance from the translated source of the 25% quad |
 | ![OTA loop gain](plots/ota_loop.png) | OTA differential and common-mode loop gain |
-| ![Trimmed gain](plots/trim_samples.png) | trimmed gain of the five mismatch samples of run D (transistors) and the 30 yield samples (model) |
+| ![Trimmed gain](plots/trim_samples.png) | trimmed gain of the five mismatch samples of run H (transistors) and the 30 yield samples (model) |
 | ![I/Q balance](plots/iq.png) | image rejection and the I/Q gain and phase errors at the four corners and over the five samples |
 | ![Layout](plots/layout.png) | the drawn core: lna, mixer_quad, ota and tia_fb at one scale |
 
-At ss_hot the LNA's noise figure reaches 4.53 dB at code 4 and 5.60 dB at code 0 (run D). Only a part whose
-reading at code 8 is about 2.5 dB above the corner's 32.68 dB would pick code 4 there.
+At ss_hot the LNA's noise figure reaches 4.53 dB at code 4 and 5.60 dB at code 0 (run H, as in run D). Only a part whose
+reading at code 8 is about 2.5 dB above the corner's 32.69 dB would pick code 4 there.

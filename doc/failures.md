@@ -548,4 +548,16 @@ joined and the schematic bias, gatebias and tia_fb, at tt unless marked.
   (151 devices) in the OTA's own configuration. At 100 ns every slow_ figure of the 22 startup runs of run G
   (OTA at its eleven corners, receiver at four corners and seven crossings) agreed within 7e-7 (relative),
   in about a third of the time (the OTA's at tt: 15.8 s against 45 s alone). Those runs took 1087 s of CPU in
-  run G.
+  run G. Adopted. `.ci/run` on a clean clone of commit aea94a1 (run H) was green in 1383 s and 172.5 CPU
+  minutes (10,226 s user, 126 s system): the startup runs took 556 s against 1087 s, but every other part
+  took 5 to 10% more CPU than in run G on the same work (the 13 long transients 7461 s against 6971 s), so
+  the CPU time missed by 2.5 minutes. The two runs bound what this machine gives for the same work; the wall
+  time was met in both.
+- **Attempt 7: the PWL LO as B-sources (not adopted).** The same PWL pattern of each phase, written as a
+  B-source of the time folded into one period, carries no breakpoints, so it shows what the restarts at the
+  corners do apart from attempt 4's rounding. A 30 ns cut took 3011 points and 8627 iterations against 4990
+  and 13,810. Against the PWL sources at 10 ps the I gain moved by -0.0158, -0.0333 and -0.0261 dB at tt,
+  ss_cold and ss_hot (Q by at most 0.0174 dB), with chain_settling at 0.0154 dB or less: over the 0.02 dB
+  gate at ss_cold and ss_hot. Against the PWL sources at 4 ps it lies -0.0083, -0.0136 and -0.0079 dB off,
+  nearer than today's 10 ps (+0.0075, +0.0197 and +0.0182). So most of attempt 4's 0.1 dB was the 3 ps
+  rounding of the corners, to which the gain is that sensitive, and the restarts make 0.02 to 0.03 dB.
