@@ -1,21 +1,19 @@
 from concurrent.futures import ThreadPoolExecutor
 
-from rxfe import blocks, chain, spice, store, trim
+from rxfe import blocks, chain, spice, trim
 from rxfe.compression import first_to_compress, input_p1db, stage_drops_db
 
 # The lowest level gives the small-signal gain; the other two bracket the knee.
 LEVELS_DBM = (-50, -25, -20)
 STAGE_NAMES = {"lna": "the LNA's RF current into the switches", "tia": "the switches and the TIA"}
 
-root, folder, header, netlist = spice.command_environment()
+blocks_here = blocks.Blocks(*spice.command_environment())
 
 
 def run_level(level):
     # The code is set as the trim and chain benches set it, so that the smallest level at the middle code is
     # their run (rxfe/store.py).
-    deck = spice.deck_from_bench(root / "benches" / "chain.sp", root, header, netlist,
-                                 {"code": trim.MIDDLE_CODE, "prf_dbm": level})
-    text = store.run(deck, folder / f"level{-level}", f"level{-level}", root / blocks.STORE)
+    text = blocks_here.run("chain.sp", f"level{-level}", code=trim.MIDDLE_CODE, prf_dbm=level).text
     return chain.gain_db(text), chain.stage_figures(text)
 
 
