@@ -414,10 +414,10 @@ and ``tia_fb`` extracted, named in ``doc/failures.md``) and from the clean-clone
      - The long transients keep 300 ns a phase and take a 10 ps step ceiling (D4), KLU, and netlists without
        void dummies; the configurations run side by side; runs with the same inputs are made once
        (``rxfe/store.py``), the receiver's long runs all start at once, and the startup ramps take a 100 ns
-       ceiling. The clean-clone run of commit 338514b (run G) took 1389 s and 169.4 CPU minutes, and that of
-       commit aea94a1 (run H) 1383 s and 172.5 CPU minutes: the wall time is met, the CPU time lies within a
-       few percent of its limit on this machine and was missed in the final run, after seven recorded
-       attempts (README, ``doc/failures.md``).
+       ceiling. The clean-clone runs of the same work took 1389 s and 169.4 CPU minutes (commit 338514b, run
+       G), 1383 s and 172.5 (aea94a1, run H) and 1583 s and 194.0 (964e10e, run I, the last): the machine's
+       load moves a whole run by more than 10%, and both targets were missed in the last run, after seven
+       recorded attempts (README, ``doc/failures.md``).
      - The wall and CPU times of ``.ci/run`` under ``/usr/bin/time -v`` in the README; the row
        ``ci-wall-time`` in ``signoff/pending``.
    * - D1

@@ -59,7 +59,7 @@ the same GDS extracted with capacitance only (`signoff extract -D parasitics=c`)
 
 The datasheet, `doc/datasheet.md`, has the ports, operating conditions, trim procedure, model and plots.
 Every figure below comes from the `signoff run` of commit aea94a1 made by `.ci/run` on a clean clone with an
-empty HOME on 2026-12-23 (run H; runs F and G, of commits 2eeeaa5 and 338514b, gave the same figures), with `lna`, `mixer_quad`, `ota` and `tia_fb` extracted from their layouts
+empty HOME on 2026-12-23 (run H; runs F, G and I, of commits 2eeeaa5, 338514b and 964e10e, gave the same figures), with `lna`, `mixer_quad`, `ota` and `tia_fb` extracted from their layouts
 (capacitance, fingers joined) and `bias` and `gatebias` as schematics. Its verdict for `signoff/rxfe.toml` was
 SIGNOFF OPEN, with only the noise-feedback row of `signoff/pending` open, and the five other configurations
 gave SIGNOFF PASS. No schematic-only run was made of this version. The I/Q figures come from the same three
@@ -179,13 +179,14 @@ the verdict is at best SIGNOFF OPEN.
 
 ## CI time
 
-`.ci/run` on a clean clone of commit aea94a1 (run H), under `/usr/bin/time -v` with an empty HOME on this
-8-core machine, took 1383 s of wall time and 172.5 CPU minutes (10,226 s user, 126 s system), against the
-25 minutes and 170 CPU minutes aimed at. The run before it, on commit 338514b (run G), took 1389 s and 169.4
-CPU minutes (10,042 s user, 120 s system) for the same work and 530 s more of startup runs. The wall time is
-met and the CPU time lies within a few percent of its limit, on either side: run H's processes took 5 to 10%
-more CPU than run G's for the same runs. The row `ci-wall-time` stays in `signoff/pending` with both figures.
-Runs F, G and H gave the same figure for every row of every configuration.
+`.ci/run` on a clean clone of commit 964e10e (run I, the last), under `/usr/bin/time -v` with an empty HOME
+on this 8-core machine, took 1583 s of wall time and 194.0 CPU minutes (11,486 s user, 152 s system), against
+the 25 minutes and 170 CPU minutes aimed at. The same work took 1383 s and 172.5 CPU minutes on commit
+aea94a1 (run H, 10,226 s user, 126 s system), and on commit 338514b (run G) 1389 s and 169.4 CPU minutes
+(10,042 s user, 120 s system) with 530 s more of startup runs. Run I's 13 long transients took 8538 s of CPU
+against run H's 7461 s for the same decks, so the machine's load moves a whole run by more than 10%: both
+targets were met once (run G) and missed in the last run. The row `ci-wall-time` stays in `signoff/pending`.
+Runs F, G, H and I gave the same figure for every row of every configuration.
 
 Of run H's CPU time, the 13 long transients (the chain bench at four corners, the trim's receiver runs at
 ss_cold, ss_hot and five samples, and two p1db levels) took 7461 s, about 570 s each with more runs than

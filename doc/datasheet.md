@@ -111,7 +111,7 @@ the DSB one. ngspice has no periodic noise analysis, so all noise figures are es
 ## Results
 
 Every figure in the table comes from the `signoff run` of commit aea94a1 made by `.ci/run` on a clean clone with
-an empty HOME (run H; runs F and G, of commits 2eeeaa5 and 338514b, gave the same figures), with `lna`, `mixer_quad`, `ota` and `tia_fb` extracted from their layouts (capacitance, fingers
+an empty HOME (run H; runs F, G and I, of commits 2eeeaa5, 338514b and 964e10e, gave the same figures), with `lna`, `mixer_quad`, `ota` and `tia_fb` extracted from their layouts (capacitance, fingers
 joined) and `bias` and `gatebias` as schematics. No schematic-only run was made of this version. The I and Q
 figures come from the same three tone phases.
 

@@ -551,8 +551,14 @@ joined and the schematic bias, gatebias and tia_fb, at tt unless marked.
   run G. Adopted. `.ci/run` on a clean clone of commit aea94a1 (run H) was green in 1383 s and 172.5 CPU
   minutes (10,226 s user, 126 s system): the startup runs took 556 s against 1087 s, but every other part
   took 5 to 10% more CPU than in run G on the same work (the 13 long transients 7461 s against 6971 s), so
-  the CPU time missed by 2.5 minutes. The two runs bound what this machine gives for the same work; the wall
-  time was met in both.
+  the CPU time missed by 2.5 minutes. A last run on commit 964e10e (run I), whose only change to a bench
+  routes the p1db's levels through the same function as the others with the same decks, took 1583 s and 194.0
+  CPU minutes for the same work: its 13 long transients took 8538 s against 7461 s. The load of the machine
+  moves a whole run by more than 10%, so both targets were met once (run G) and missed in the last run.
+- **Two faults of the store, found by its tests before use.** The first key held the include lines' paths,
+  which differ between benches for the same content; each include's name is now replaced by the digest of its
+  text. A file's digest was then kept while the file was unchanged even when a file that it includes had
+  changed; a kept digest is now used only while every file below it is unchanged too.
 - **Attempt 7: the PWL LO as B-sources (not adopted).** The same PWL pattern of each phase, written as a
   B-source of the time folded into one period, carries no breakpoints, so it shows what the restarts at the
   corners do apart from attempt 4's rounding. A 30 ns cut took 3011 points and 8627 iterations against 4990
