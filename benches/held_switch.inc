@@ -9,12 +9,4 @@ VG90 vg90 0 {gate_off}
 VG180 vg180 0 {gate_off}
 VG270 vg270 0 {gate_off}
 
-* LO DRIVERS IDLE AT THEIR MEAN
-VLO0 lo0_emf 0 0.3
-VLO90 lo90_emf 0 0.3
-VLO180 lo180_emf 0 0.3
-VLO270 lo270_emf 0 0.3
-RLO0 lo0_emf lo0 50
-RLO90 lo90_emf lo90 50
-RLO180 lo180_emf lo180 50
-RLO270 lo270_emf lo270 50
+.include benches/lo_idle.inc
