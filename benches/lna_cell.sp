@@ -27,10 +27,10 @@ XMB2 vb2 vb2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 RB2 vb2 0 42k
 
 * LOAD AT OUT
-* The held-on switch (80 ohm, its on-resistance at tt) into the TIA input, whose 6 pF input capacitor
+* The held-on switch (80 ohm, its on-resistance at tt) into the TIA input, whose 7.8 pF input capacitor
 * holds the RF; 100 kohm sets the TIA common mode at VDD/2.
 RON out ifp 80
-CIF ifp 0 6p
+CIF ifp 0 7.8p
 RCM ifp cm 100k
 VCM cm 0 {vdd/2}
 

@@ -5,7 +5,7 @@ VDD vdd 0 {vdd}
 IIB vdd ib 10u
 
 * TIA NETWORK
-* Rf of 3 kohm from each output to the opposite input, Cf and Cin as in the receiver, the switch pair's
+* Rf of 3 kohm from each output to the opposite input, Cf and Cin as in the ota_tia bench, the switch pair's
 * source resistance across the inputs, and a DC differential input current standing for a zero-IF tone.
 XRF1 bbp inn 0 rppd w=2u l={rf_length} b=0
 XRF2 bbn inp 0 rppd w=2u l={rf_length} b=0

@@ -58,7 +58,7 @@ CLQN bbqn 0 2p
 * The TIAs settle with Rf Cf and the OTA's bandwidth (tau near 30 ns): until their outputs have charged, the
 * IF nodes carry a baseband voltage that the switches translate back to RF. 100 nH across each channel's IF
 * nodes takes the DC baseband current instead, within a few ns, and is 1.5 kohm at the LO frequency against
-* Cin's 11 ohm. The switch currents are then the quad's Norton currents into a baseband short; the baseband
+* Cin's 8.4 ohm. The switch currents are then the quad's Norton currents into a baseband short; the baseband
 * bench's transimpedance, driven from the translated source resistance, takes it from there.
 LBBI ifip ifin 100n
 LBBQ ifqp ifqn 100n

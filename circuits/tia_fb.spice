@@ -18,6 +18,8 @@ XCF2A OUTN INP cap_cmim w=52.3u l=52.3u m=1              ; of the 1.15 kohm sour
 XCF2B OUTN INP cap_cmim w=52.3u l=52.3u m=1
 
 * RF RETURN
-XCI1 INP VSS cap_cmim w=63u l=63u m=1                    ; 6 pF, 11 ohm at 2.44 GHz
-XCI2 INN VSS cap_cmim w=63u l=63u m=1
+* Large for the differential loop while the LO is stopped: with no switch on, Cin against Cf alone sets the
+* feedback factor above 10 MHz.
+XCI1 INP VSS cap_cmim w=72u l=72u m=1                    ; 7.8 pF, 8.4 ohm at 2.44 GHz
+XCI2 INN VSS cap_cmim w=72u l=72u m=1
 .ends tia_fb

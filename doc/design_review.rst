@@ -420,6 +420,11 @@ and ``tia_fb`` extracted, named in ``doc/failures.md``) and from the clean-clone
        recorded attempts (README, ``doc/failures.md``).
      - The wall and CPU times of ``.ci/run`` under ``/usr/bin/time -v`` in the README; the row
        ``ci-wall-time`` in ``signoff/pending``.
+   * - T3
+     - With the LO stopped no switch conducts, and the TIA's differential margin is 54.1 degrees at ff_cold.
+     - low
+     - Cin from 6 to 7.8 pF a side.
+     - Row ``ota_pm_lo_stopped`` (ota_lo_stopped bench, the four corners and the crossings).
    * - D1
      - The harmonic shunt cannot give the commutating RF transfer of 0.922: the TIA's input impedance at
        zero IF is about 11 ohm against a 1126 ohm source, and the error is largest at ss, the reverse of a

@@ -4,7 +4,7 @@ import klayout.db as db
 RF_W = 2.0         # um
 RF_L = 5.945       # um, each of the four units a side; see circuits/tia_fb.spice for the length
 CF_SIDE = 52.3     # um, square MIM, two units a side
-CIN_SIDE = 63.0    # um, square MIM, one unit a side
+CIN_SIDE = 72.0    # um, square MIM, one unit a side
 
 # PLACEMENT
 # The resistor row runs along the bottom, centred on the axis (x = 0); each side's capacitors stand in a

@@ -32,7 +32,7 @@ switch near 1.2 V. The switch drains are the TIAs' virtual grounds.
 | `lna` | `circuits/lna.spice` | M1 (400 um, L = 0.13 um) with a 160 um cascode at 0.84 VDD, M2 (280 um PMOS noise feedback at 1.8 mA), Rd = 120 ohm, DC block, M2 gate coupling, Cc = 5.4 pF; drawn |
 | `mixer_quad` | `circuits/mixer_quad.spice` | four switches of two 5 um units each in one row (dummy I+ Q+ I- Q- Q- I- Q+ I+ dummy), a 1 pF LO capacitor and a 10 kohm gate resistor to one bias port a switch; drawn |
 | `ota` | `circuits/ota.spice` | two-stage Miller OTA, 0.58 mA with its 10 uA reference: 200/1 um NMOS input pair in a common-centroid row, class-AB outputs (a fixed sink plus a mirrored sixth of the opposite output device), CMFB from CMP/CMN against VDD/2, common-mode start-up; two instances; drawn |
-| `tia_fb` | `circuits/tia_fb.spice` | Rf = 3.16 kohm as four rppd units a side, Cf = 8.2 pF (two MIM units a side), Cin = 6 pF; two instances; drawn |
+| `tia_fb` | `circuits/tia_fb.spice` | Rf = 3.16 kohm as four rppd units a side, Cf = 8.2 pF (two MIM units a side), Cin = 7.8 pF; two instances; drawn |
 | `bias` | `circuits/bias.spice` | core A with the 4-bit rppd trim, core C as its code-8 copy, a squarer (A squared over C) into the cascoded VB1 replica, held at M1's Vds by a follower; core B for VB2 and 10 uA into each OTA |
 | `gatebias` | `circuits/gatebias.spice` | rppd divider for VG = 0.75 VDD at 10 uA, with 2 pF |
 | `rxfe` | `circuits/rxfe.spice` | top level: Lg = 10 nH and Ls = 0.3 nH as lumped Q = 10 models, the cells above; `rxfe_core` brings out each switch's gate bias, each channel's switch, TIA-input and loop ports and each block's supply |
@@ -53,7 +53,7 @@ the same GDS extracted with capacitance only (`signoff extract -D parasitics=c`)
 | `lna` | 169.0 x 100.0 | M1 and M2 in one row over a short source bus on Metal2 and TopMetal1, the cascode over M1's end, Rd and Cc at the cascode drain | S11 and Re(Zin) at 2.44 GHz between lumped Lg and Ls |
 | `mixer_quad` | 67.4 x 80.9 | one row, dummy I+ Q+ I- Q- Q- I- Q+ I+ dummy, so all four centroids sit at its centre; nested gate buses on Metal4 fed at the centre, each with four crossings and the same length from its capacitor to both units; IF buses stepped so every unit's path is the same length; the four capacitors in a square above the row | on-resistance of each switch at the LO-high gate level and the largest difference among the four, wire resistance extracted, at the four corners |
 | `ota` | 204.6 x 170.7 | input pair A B B A B A A B between dummies; sinks, loads, output devices, Miller branches and CMFB mirrored about one axis | DC gain, unity-gain frequency, input noise, supply current, output drive, both loop margins in the TIA and start-up, at the four corners and seven crossings |
-| `tia_fb` | 130.2 x 192.6 | Rf units in one row, dummy A B B A B A A B dummy, centred on the axis; each side's Cf, Cf and Cin in a column, the two columns mirror images | each side's Rf against one undivided rppd, the two sides' Rf and their RC corners, at the four corners |
+| `tia_fb` | 148.2 x 201.6 | Rf units in one row, dummy A B B A B A A B dummy, centred on the axis; each side's Cf, Cf and Cin in a column, the two columns mirror images | each side's Rf against one undivided rppd, the two sides' Rf and their RC corners, at the four corners |
 
 ## Results
 

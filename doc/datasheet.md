@@ -22,7 +22,7 @@ and M2's noise feedback stands for a degeneration about 1.4 to 1.6 times larger.
 AC-coupled into the common node of four passive switches. Each LO phase is high for a quarter period, so
 exactly one switch conducts at a time and each channel takes the LNA current for half the period. The
 switch drains are the virtual grounds of two fully differential TIAs (two-stage Miller OTA with class-AB
-outputs, Rf = 3.16 kohm, Cf = 8.2 pF, Cin = 6 pF a side). A constant-gm cell sets M1's current from an rppd
+outputs, Rf = 3.16 kohm, Cf = 8.2 pF, Cin = 7.8 pF a side). A constant-gm cell sets M1's current from an rppd
 resistor that the code pins trim, a second, fixed core biases M2 and the OTAs, and a divider holds the
 switch gates' bias at 0.75 VDD.
 

@@ -567,3 +567,22 @@ joined and the schematic bias, gatebias and tia_fb, at tt unless marked.
   gate at ss_cold and ss_hot. Against the PWL sources at 4 ps it lies -0.0083, -0.0136 and -0.0079 dB off,
   nearer than today's 10 ps (+0.0075, +0.0197 and +0.0182). So most of attempt 4's 0.1 dB was the 3 ps
   rounding of the corners, to which the gain is that sensitive, and the restarts make 0.02 to 0.03 dB.
+
+## OTA loop with the LO stopped
+
+- **Differential margin of 54.1 degrees at ff_cold with the LO stopped.** The ota bench held I+ on, so both
+  loop margins were measured with one switch conducting. A conducting switch ties its TIA input through Cc
+  to the LNA, which adds to Cin and lowers the feedback factor above a few MHz. With the LO stopped every gate
+  rests at VG and no switch conducts, so the loop crossed over at 144 MHz against 124 MHz with I+ held on,
+  nearer the OTA's output pole. The new ota_lo_stopped bench read 54.1 degrees at ff_cold (64.4 at tt) and
+  55.1 degrees at ff transistors with wcs passives, -40 C and 1.32 V (`signoff sim` of `signoff/rxfe.toml`
+  and `signoff/crossings.toml`, extracted core, bias and gatebias as schematics).
+- **A shorter nulling resistor (not adopted).** Rz of 14 um (1.8 kohm) moves the zero up and gave 61.9
+  degrees at ff_cold, but the OTA's open-loop unity-gain frequency fell to 187.6 MHz at ss transistors with
+  bcs passives at 85 C (row `ota_ugf` of `signoff/ota.toml`, 200 MHz; 212.5 MHz before). At 16 um it is
+  205.5 MHz there, too little room for the margin it buys. A Miller capacitor of 44 um gave only 55.6
+  degrees and lowers the same unity-gain frequency.
+- **Fix: Cin of 7.8 pF a side (72 um, was 6 pF).** The margin with the LO stopped is 59.5 degrees at ff_cold
+  and 61.2 at the wcs crossing, and with I+ held on 67.6 at ff_cold (63.6 before). The baseband corner at tt
+  moved from 4.81 to 4.84 MHz and the output noise at 1 MHz by 0.05%. The trim table moved by at most
+  0.0012 dB (`make table`). The ota_tia bench of the OTA's own configuration keeps its 6 pF, the harder case.
