@@ -4,8 +4,8 @@ rxfe is a 2.4 GHz zero-IF receiver front end with in-phase and quadrature output
 wireless sensor-node chip on IHP SG13G2 at 1.2 V. An inductively degenerated LNA with single-loop noise
 feedback drives four passive current-commutating switches, clocked by four 25% LO phases, whose currents two
 fully differential TIAs turn into the I and Q baseband voltages. A constant-gm bias cell sets the LNA current,
-and four static code pins trim it so that the conversion gain is 33 dB in production; one code sets both
-channels. Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, rppd resistors and
+and four static code pins trim it so that the conversion gain is 33 dB at the corner where the reading is
+taken; one code sets both channels. Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, rppd resistors and
 cap_cmim capacitors, simulated in ngspice.
 
 ```
