@@ -381,7 +381,7 @@ def plot_ota_loop(run, out, run_name):
     magnitude_axes.plot([], [], color="0.5", linestyle="--", label="common mode")
     magnitude_axes.axhline(0, color="0.3", linewidth=0.8)
     phase_axes.axhline(-180, color="0.3", linewidth=0.8)
-    magnitude_axes.set(ylabel="|T| (dB)", title="OTA loop gain T")
+    magnitude_axes.set(ylabel="|T| (dB)", title="OTA loop gain T, I+ held on")
     phase_axes.set(xlabel="Frequency (Hz)", ylabel="Phase of T (deg)")
     for axes in (magnitude_axes, phase_axes):
         axes.grid(which="both", alpha=0.3)

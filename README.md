@@ -58,8 +58,8 @@ the same GDS extracted with capacitance only (`signoff extract -D parasitics=c`)
 ## Results
 
 The datasheet, `doc/datasheet.md`, has the ports, operating conditions, trim procedure, model and plots.
-Every figure below comes from the `signoff run` of commit aea94a1 made by `.ci/run` on a clean clone with an
-empty HOME on 2026-12-23 (run H; runs F, G and I, of commits 2eeeaa5, 338514b and 964e10e, gave the same figures), with `lna`, `mixer_quad`, `ota` and `tia_fb` extracted from their layouts
+Every figure below comes from the `signoff run` of commit 8a39898 made by `.ci/run` on a clean clone with an
+empty HOME on 2026-12-24 (run J), with `lna`, `mixer_quad`, `ota` and `tia_fb` extracted from their layouts
 (capacitance, fingers joined) and `bias` and `gatebias` as schematics. Its verdict for `signoff/rxfe.toml` was
 SIGNOFF OPEN, with only the noise-feedback row of `signoff/pending` open, and the five other configurations
 gave SIGNOFF PASS. No schematic-only run was made of this version. The I/Q figures come from the same three
@@ -68,49 +68,51 @@ step from code 8 at that corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- | --- |
-| Conversion gain after trim, I (dB) | 32 to 34; 32.4 to 33.6 | 32.97 | 32.83 | 33.34 | 32.91 |
-| Conversion gain after trim, Q (dB) | 32 to 34; 32.4 to 33.6 | 32.97 | 32.82 | 33.33 | 32.92 |
-| Image rejection (dB) | at least 30 | 70.5 | 64.1 | 70.0 | 62.3 |
-| I/Q gain error (dB) | -0.05 to 0.05 | 0.0043 | -0.0091 | -0.0029 | 0.0132 |
-| I/Q phase error (deg) | -0.5 to 0.5 | -0.019 | -0.038 | -0.031 | -0.016 |
-| Model's reading at code 8 (dB) | 29.5 to 36.5 | 32.97 | 33.99 | 32.69 | 32.93 |
+| Conversion gain after trim, I (dB) | 32 to 34; 32.4 to 33.6 | 32.98 | 32.84 | 33.35 | 32.92 |
+| Conversion gain after trim, Q (dB) | 32 to 34; 32.4 to 33.6 | 32.98 | 32.83 | 33.34 | 32.94 |
+| Image rejection (dB) | at least 30 | 70.5 | 64.2 | 70.0 | 62.3 |
+| I/Q gain error (dB) | -0.05 to 0.05 | 0.0042 | -0.0090 | -0.0026 | 0.0131 |
+| I/Q phase error (deg) | -0.5 to 0.5 | -0.019 | -0.039 | -0.032 | -0.015 |
+| Model's reading at code 8 (dB) | 29.5 to 36.5 | 32.98 | 34.01 | 32.71 | 32.95 |
 | Selected code |  | 8 | 6 | 9 | 8 |
-| Model gain minus transistor gain, I (dB) | at most 1; 0.2 | 0.0061 | 0.026 | 0.021 | 0.023 |
-| Model gain minus transistor gain, Q (dB) |  | 0.0018 | 0.016 | 0.018 | 0.0094 |
-| Commutation factors k_rf / k_bb (quad bench) |  | 0.937 / 0.457 | 0.918 / 0.459 | 0.918 / 0.459 | 0.948 / 0.456 |
-| Gain at code 8, untrimmed, I (dB) | 29.5 to 36.5; 32 to 34 at tt | 32.97 | 34.01 | 32.72 | 32.91 |
-| Gain at code 8, untrimmed, Q (dB) |  | 32.97 | 34.00 | 32.71 | 32.92 |
-| DSB noise figure at 1 MHz, with folding (dB, model estimate) | at most 7 | 5.37 | 5.06 | 5.95 | 4.26 |
-| DSB noise figure without folding (dB, model estimate) |  | 5.21 | 4.90 | 5.80 | 4.11 |
-| SSB noise figure (dB, model estimate) |  | 8.38 | 8.07 | 8.96 | 7.27 |
-| Folded term of F |  | 0.127 | 0.114 | 0.137 | 0.094 |
-| Baseband share of F |  | 1.27 | 1.21 | 1.59 | 0.79 |
+| Model gain minus transistor gain, I (dB) | at most 1; 0.2 | 0.0000 | 0.017 | 0.011 | 0.023 |
+| Model gain minus transistor gain, Q (dB) |  | 0.0042 | 0.0079 | 0.0086 | 0.010 |
+| Commutation factors k_rf / k_bb (quad bench) |  | 0.934 / 0.457 | 0.916 / 0.459 | 0.917 / 0.459 | 0.945 / 0.456 |
+| Gain at code 8, untrimmed, I (dB) | 29.5 to 36.5; 32 to 34 at tt | 32.98 | 34.02 | 32.73 | 32.92 |
+| Gain at code 8, untrimmed, Q (dB) |  | 32.98 | 34.01 | 32.72 | 32.94 |
+| DSB noise figure at 1 MHz, with folding (dB, model estimate) | at most 7 | 5.37 | 5.05 | 5.94 | 4.25 |
+| DSB noise figure without folding (dB, model estimate) |  | 5.20 | 4.89 | 5.79 | 4.10 |
+| SSB noise figure (dB, model estimate) |  | 8.38 | 8.06 | 8.95 | 7.26 |
+| Folded term of F |  | 0.126 | 0.114 | 0.136 | 0.093 |
+| Baseband share of F |  | 1.27 | 1.20 | 1.58 | 0.79 |
 | OTA input noise at 1 MHz (nV/sqrt(Hz)) |  | 4.57 | 4.27 | 5.63 | 3.51 |
 | LNA noise figure, code 8 (dB, estimate) | at most 4.5 | 3.12 | 2.45 | 3.63 | 2.50 |
 | LNA noise figure, selected code (dB, estimate) | at most 4.5 | 3.12 | 2.75 | 3.44 | 2.50 |
-| S11, 2.40 to 2.48 GHz, selected code (dB) | at most -7 | -19.5 | -20.1 | -18.3 | -22.5 |
+| S11, 2.40 to 2.48 GHz, selected code (dB) | at most -7 | -19.5 | -20.1 | -18.4 | -22.4 |
 | Trim reach down (dB) | at least 3.5 | 4.49 | 4.57 | 4.63 | 4.31 |
-| Trim reach up (dB) | at least 3.5 | 4.52 | 4.21 | 4.40 | 4.34 |
+| Trim reach up (dB) | at least 3.5 | 4.51 | 4.21 | 4.40 | 4.34 |
 | Largest trim step (dB) | at most 0.7 | 0.67 | 0.63 | 0.65 | 0.65 |
-| OTA differential phase margin (deg) | at least 55 | 72.8 | 76.6 | 78.8 | 63.6 |
-| OTA common-mode phase margin (deg) | at least 55 | 81.2 | 79.4 | 77.6 | 79.3 |
+| OTA differential phase margin, I+ held on (deg) | at least 55 | 75.6 | 77.9 | 80.1 | 67.6 |
+| OTA differential phase margin, LO stopped (deg) | at least 55 | 69.0 | 73.1 | 75.3 | 59.5 |
+| OTA common-mode phase margin, I+ held on (deg) | at least 55 | 82.1 | 80.2 | 78.4 | 80.2 |
+| OTA common-mode phase margin, LO stopped (deg) |  | 80.8 | 79.0 | 77.1 | 78.9 |
 | Start-up ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
-| Chain settling over the last 50 ns (dB) | at most 0.05 | 0.0041 | 0.0154 | 0.0156 | 0.0009 |
+| Chain settling over the last 50 ns (dB) | at most 0.05 | 0.0040 | 0.0149 | 0.0151 | 0.00084 |
 | Power, code 8, both channels (mW) | at most 6 | 5.40 |  |  |  |
 | Largest switch VGS (V) | at most 1.65 | 1.20 | 1.17 | 1.15 | 1.23 |
 | Largest switch VGD (V) | at most 1.65 | 1.20 | 1.16 | 1.15 | 1.23 |
 | LNA loop, least distance of T from -1 | at least 0.5 | 0.85 | 0.86 | 0.85 | 0.85 |
 | VB1 follower loop, impedance peaking | at most 1.3 | 1.19 | 1.20 | 1.21 | 1.17 |
-| Ls ratio (stretch 1.5) | at least 1.3 | 1.49 | 1.41 | 1.44 | 1.56 |
+| Ls ratio (stretch 1.5) | at least 1.3 | 1.50 | 1.41 | 1.44 | 1.57 |
 | Noise feedback, Re(Zin) closed over open | at least 1.2 | 1.12 | 1.10 | 1.10 | 1.15 |
-| TIA -3 dB corner (MHz) |  | 4.79 | 3.87 | 3.89 | 6.06 |
+| TIA -3 dB corner (MHz) |  | 4.82 | 3.90 | 3.91 | 6.10 |
 | Translated source resistance (ohm) |  | 1125 | 1194 | 1308 | 1005 |
 | TIA transimpedance (ohm) |  | 3132 | 3430 | 3416 | 2850 |
-| Baseband output noise at 1 MHz (nV/sqrt(Hz)) |  | 31.0 | 29.4 | 35.8 | 24.6 |
+| Baseband output noise at 1 MHz (nV/sqrt(Hz)) |  | 31.1 | 29.4 | 35.8 | 24.6 |
 | Table error at code 0 / 15 (dB) |  | 0.32 / -0.34 | 0.40 / -0.03 | 0.46 / -0.22 | 0.14 / -0.16 |
-| Gain after trim, five mismatch samples at tt, I / Q (dB) | 32.4 to 33.6 | 32.61 to 33.21 / 32.68 to 33.10 | | | |
-| Model error, five samples (dB) | at most 0.2 | 0.038 to 0.105 | | | |
-| Image rejection, five mismatch samples (dB) | at least 30 (budget 40) | 44.1 to 67.2 | | | |
+| Gain after trim, five mismatch samples at tt, I / Q (dB) | 32.4 to 33.6 | 32.61 to 33.22 / 32.69 to 33.11 | | | |
+| Model error, five samples (dB) | at most 0.2 | 0.041 to 0.094 | | | |
+| Image rejection, five mismatch samples (dB) | at least 30 (budget 40) | 44.1 to 66.4 | | | |
 | Trim yield, five samples (model) | 1 | 1 | | | |
 | Input 1 dB compression, both channels (dBm) | at least -24 (stretch -30) | -20.2 | | | |
 
@@ -125,28 +127,35 @@ current into the switches with the LO running over that into the held-on switch,
 current per RF current. The LO crossings leave two switches part-on four times a period, so the switches take
 only 0.92 to 0.95 of the held switch's RF current, and each channel passes 0.456 to 0.459 of it to baseband
 against the ideal √2/π (0.450). With both factors the model reads within 0.03 dB of the transistors at the
-four corners (0.36 to 0.53 dB before), and the trimmed gain is 32.83 to 33.34 dB at the corners and 32.61 to
-33.21 dB over the five samples.
+four corners (0.36 to 0.53 dB before), and the trimmed gain is 32.84 to 33.35 dB at the corners and 32.61 to
+33.22 dB over the five samples.
 
 The drawn quad and `tia_fb` leave the I/Q balance within 0.014 dB and 0.04 degree at the
 four corners, against 0.05 dB and 0.5 degree for the wiring, so the image rejection is 62.3 to 70.5 dB without
-mismatch and 44.1 to 67.2 dB over the five samples. The quad's four on-resistances differ by at most 0.21%
+mismatch and 44.1 to 66.4 dB over the five samples. The quad's four on-resistances differ by at most 0.21%
 with wire resistance extracted (`signoff/mixer_quad.toml`), and the two sides of `tia_fb` by less than 0.01%
 in Rf and RC corner (`signoff/tia_fb.toml`).
+
+The OTA's loop margins are given for two switch states. With I+ held on (ota bench) the conducting switch
+ties its TIA input through Cc to the LNA, which adds to Cin. With the LO stopped (ota_lo_stopped bench) every
+gate rests at VG and no switch conducts, as before the LO starts or while it is off. Each TIA input then sees
+only Cin and the off switches, so the loop crosses over higher, and the differential margin is lowest there:
+59.5 degrees at ff_cold, with its crossover at 124 MHz. Cin is 7.8 pF a side for this state.
 
 Power at tt, code 8, is 5.40 mW from 1.2 V: the LNA draws 3.18 mA, each OTA 0.56 mA, the bias cell
 0.188 mA with the OTAs' 10 uA references and the gate bias 0.004 mA (chain bench, one supply meter a block).
 The input 1 dB compression point at tt is -20.2 dBm with both channels running (row
 `input_p1db_both_channels`, at least -24 dBm); the LNA's RF current into the switches compresses first.
 
-The crossings of `signoff/crossings.toml` run the lna, ota and startup benches on the drawn core at ff with
+The crossings of `signoff/crossings.toml` run the lna, ota, ota_lo_stopped and startup benches on the drawn core at ff with
 bcs passives at 85 C and both 1.08 V and 1.32 V, ss transistors with bcs passives at -40 C and at 85 C, ff
-transistors with wcs passives, and tt with wcs and with bcs passives. Every row there was met in run H: the
-trim reach is at least 3.71 dB (ff at 85 C and 1.32 V, 3.71 dB down and 3.86 dB up), and the OTA's
-common-mode margin at least 73.1 degrees. The trim bench was not run at the crossings in this version.
+transistors with wcs passives, and tt with wcs and with bcs passives. Every row there was met in run J: the
+trim reach is at least 3.71 dB (ff at 85 C and 1.32 V, 3.71 dB down and 3.86 dB up), the OTA's differential
+margin at least 70.2 degrees with I+ held on and 61.2 degrees with the LO stopped (both at ff transistors with
+wcs passives), and its common-mode margin at least 74.0 degrees with I+ held on. The trim bench was not run at the crossings in this version.
 
 The noise feedback sets a good part of the match. With M2's gate AC-grounded, the Ls that gives the same
-Re(Zin) is 1.41 to 1.56 times the design's 0.3 nH at code 8 (row `ls_ratio`, at least 1.3). Re(Zin) closed
+Re(Zin) is 1.41 to 1.57 times the design's 0.3 nH at code 8 (row `ls_ratio`, at least 1.3). Re(Zin) closed
 over open over the whole input stays at 1.10 to 1.15 (row `noise_feedback`, 1.2), because about 16 ohm of the
 45 ohm input resistance is the loss of Lg and Ls and part of the rest does not scale with the feedback. The row is out of
 reach with three recorded attempts (`doc/attempts/`) and stays in `signoff/pending` with its best figure.
@@ -179,14 +188,17 @@ the verdict is at best SIGNOFF OPEN.
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 964e10e (run I, the last), under `/usr/bin/time -v` with an empty HOME
-on this 8-core machine, took 1583 s of wall time and 194.0 CPU minutes (11,486 s user, 152 s system), against
-the 25 minutes and 170 CPU minutes aimed at. The same work took 1383 s and 172.5 CPU minutes on commit
-aea94a1 (run H, 10,226 s user, 126 s system), and on commit 338514b (run G) 1389 s and 169.4 CPU minutes
+`.ci/run` on a clean clone of commit 8a39898 (run J, the last), under `/usr/bin/time -v` with an empty HOME
+on this 8-core machine, took 882 s of wall time and 107.8 CPU minutes (6342 s user, 126 s system), against the
+25 minutes and 170 CPU minutes aimed at. Its work was run I's with Cin at 7.8 pF and eleven short runs of the
+ota_lo_stopped bench added, and `signoff run` of `signoff/rxfe.toml` took 771 s for its rows (run H 1222 s).
+Run I (commit 964e10e) took 1583 s and 194.0 CPU minutes (11,486 s user, 152 s system), run H (aea94a1)
+1383 s and 172.5 CPU minutes (10,226 s user, 126 s system), and run G (338514b) 1389 s and 169.4 CPU minutes
 (10,042 s user, 120 s system) with 530 s more of startup runs. Run I's 13 long transients took 8538 s of CPU
-against run H's 7461 s for the same decks, so the machine's load moves a whole run by more than 10%: both
-targets were met once (run G) and missed in the last run. The row `ci-wall-time` stays in `signoff/pending`.
-Runs F, G, H and I gave the same figure for every row of every configuration.
+against run H's 7461 s for the same decks, so the machine's load moves a whole run by more than 10%, and runs
+I and J, of nearly the same work, differ by a factor of 1.8. Both targets were met in runs G and J and missed
+in runs H (CPU time only) and I, so the row `ci-wall-time` stays in `signoff/pending`. Runs F, G, H and I gave
+the same figure for every row of every configuration.
 
 Of run H's CPU time, the 13 long transients (the chain bench at four corners, the trim's receiver runs at
 ss_cold, ss_hot and five samples, and two p1db levels) took 7461 s, about 570 s each with more runs than

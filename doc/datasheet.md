@@ -77,7 +77,7 @@ the end codes 0.78 dB off at ff with bcs passives, 85 C and 1.32 V, where every 
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Offset (dB) | -4.17 | -3.67 | -3.17 | -2.66 | -2.15 | -1.62 | -1.09 | -0.54 | 0 | +0.58 | +1.16 | +1.78 | +2.37 | +3.00 | +3.61 | +4.18 |
+| Offset (dB) | -4.17 | -3.67 | -3.17 | -2.66 | -2.15 | -1.62 | -1.09 | -0.54 | 0 | +0.58 | +1.17 | +1.78 | +2.37 | +3.00 | +3.61 | +4.18 |
 
 In simulation the reading is the model's gain at code 8 (below), computed from block simulations at the same
 corner, and the whole receiver is then simulated on transistors at the code that the procedure picks.
@@ -114,63 +114,65 @@ the DSB one. ngspice has no periodic noise analysis, so all noise figures are es
 
 ## Results
 
-Every figure in the table comes from the `signoff run` of commit aea94a1 made by `.ci/run` on a clean clone with
-an empty HOME (run H; runs F, G and I, of commits 2eeeaa5, 338514b and 964e10e, gave the same figures), with `lna`, `mixer_quad`, `ota` and `tia_fb` extracted from their layouts (capacitance, fingers
-joined) and `bias` and `gatebias` as schematics. No schematic-only run was made of this version. The I and Q
+Every figure in the table comes from the `signoff run` of commit 8a39898 made by `.ci/run` on a clean clone with
+an empty HOME (run J), with `lna`, `mixer_quad`, `ota` and `tia_fb` extracted from their layouts (capacitance,
+fingers joined) and `bias` and `gatebias` as schematics. No schematic-only run was made of this version. The I and Q
 figures come from the same three tone phases.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- | --- |
-| Conversion gain after trim, I (dB) | 32 to 34; 32.4 to 33.6 | 32.97 | 32.83 | 33.34 | 32.91 |
-| Conversion gain after trim, Q (dB) | 32 to 34; 32.4 to 33.6 | 32.97 | 32.82 | 33.33 | 32.92 |
-| Image rejection (dB) | at least 30 | 70.5 | 64.1 | 70.0 | 62.3 |
-| I/Q gain error (dB) | -0.05 to 0.05 | 0.0043 | -0.0091 | -0.0029 | 0.0132 |
-| I/Q phase error (deg) | -0.5 to 0.5 | -0.019 | -0.038 | -0.031 | -0.016 |
-| Model's reading at code 8 (dB) | 29.5 to 36.5 | 32.97 | 33.99 | 32.69 | 32.93 |
+| Conversion gain after trim, I (dB) | 32 to 34; 32.4 to 33.6 | 32.98 | 32.84 | 33.35 | 32.92 |
+| Conversion gain after trim, Q (dB) | 32 to 34; 32.4 to 33.6 | 32.98 | 32.83 | 33.34 | 32.94 |
+| Image rejection (dB) | at least 30 | 70.5 | 64.2 | 70.0 | 62.3 |
+| I/Q gain error (dB) | -0.05 to 0.05 | 0.0042 | -0.0090 | -0.0026 | 0.0131 |
+| I/Q phase error (deg) | -0.5 to 0.5 | -0.019 | -0.039 | -0.032 | -0.015 |
+| Model's reading at code 8 (dB) | 29.5 to 36.5 | 32.98 | 34.01 | 32.71 | 32.95 |
 | Selected code |  | 8 | 6 | 9 | 8 |
-| Model gain minus transistor gain, I (dB) | at most 1; 0.2 | 0.0061 | 0.026 | 0.021 | 0.023 |
-| Model gain minus transistor gain, Q (dB) |  | 0.0018 | 0.016 | 0.018 | 0.0094 |
-| Commutation factors k_rf / k_bb (quad bench) |  | 0.937 / 0.457 | 0.918 / 0.459 | 0.918 / 0.459 | 0.948 / 0.456 |
-| Gain at code 8, untrimmed, I (dB) | 29.5 to 36.5; 32 to 34 at tt | 32.97 | 34.01 | 32.72 | 32.91 |
-| Gain at code 8, untrimmed, Q (dB) |  | 32.97 | 34.00 | 32.71 | 32.92 |
-| DSB noise figure at 1 MHz, with folding (dB, model estimate) | at most 7 | 5.37 | 5.06 | 5.95 | 4.26 |
-| DSB noise figure without folding (dB, model estimate) |  | 5.21 | 4.90 | 5.80 | 4.11 |
-| SSB noise figure (dB, model estimate) |  | 8.38 | 8.07 | 8.96 | 7.27 |
-| Folded term of F |  | 0.127 | 0.114 | 0.137 | 0.094 |
-| Baseband share of F |  | 1.27 | 1.21 | 1.59 | 0.79 |
+| Model gain minus transistor gain, I (dB) | at most 1; 0.2 | 0.0000 | 0.017 | 0.011 | 0.023 |
+| Model gain minus transistor gain, Q (dB) |  | 0.0042 | 0.0079 | 0.0086 | 0.010 |
+| Commutation factors k_rf / k_bb (quad bench) |  | 0.934 / 0.457 | 0.916 / 0.459 | 0.917 / 0.459 | 0.945 / 0.456 |
+| Gain at code 8, untrimmed, I (dB) | 29.5 to 36.5; 32 to 34 at tt | 32.98 | 34.02 | 32.73 | 32.92 |
+| Gain at code 8, untrimmed, Q (dB) |  | 32.98 | 34.01 | 32.72 | 32.94 |
+| DSB noise figure at 1 MHz, with folding (dB, model estimate) | at most 7 | 5.37 | 5.05 | 5.94 | 4.25 |
+| DSB noise figure without folding (dB, model estimate) |  | 5.20 | 4.89 | 5.79 | 4.10 |
+| SSB noise figure (dB, model estimate) |  | 8.38 | 8.06 | 8.95 | 7.26 |
+| Folded term of F |  | 0.126 | 0.114 | 0.136 | 0.093 |
+| Baseband share of F |  | 1.27 | 1.20 | 1.58 | 0.79 |
 | OTA input noise at 1 MHz (nV/sqrt(Hz)) |  | 4.57 | 4.27 | 5.63 | 3.51 |
 | LNA noise figure, code 8 (dB, estimate) | at most 4.5 | 3.12 | 2.45 | 3.63 | 2.50 |
 | LNA noise figure, selected code (dB, estimate) | at most 4.5 | 3.12 | 2.75 | 3.44 | 2.50 |
-| S11, 2.40 to 2.48 GHz, selected code (dB) | at most -7 | -19.5 | -20.1 | -18.3 | -22.5 |
+| S11, 2.40 to 2.48 GHz, selected code (dB) | at most -7 | -19.5 | -20.1 | -18.4 | -22.4 |
 | Trim reach down (dB) | at least 3.5 | 4.49 | 4.57 | 4.63 | 4.31 |
-| Trim reach up (dB) | at least 3.5 | 4.52 | 4.21 | 4.40 | 4.34 |
+| Trim reach up (dB) | at least 3.5 | 4.51 | 4.21 | 4.40 | 4.34 |
 | Largest trim step (dB) | at most 0.7 | 0.67 | 0.63 | 0.65 | 0.65 |
-| OTA differential phase margin (deg) | at least 55 | 72.8 | 76.6 | 78.8 | 63.6 |
-| OTA common-mode phase margin (deg) | at least 55 | 81.2 | 79.4 | 77.6 | 79.3 |
+| OTA differential phase margin, I+ held on (deg) | at least 55 | 75.6 | 77.9 | 80.1 | 67.6 |
+| OTA differential phase margin, LO stopped (deg) | at least 55 | 69.0 | 73.1 | 75.3 | 59.5 |
+| OTA common-mode phase margin, I+ held on (deg) | at least 55 | 82.1 | 80.2 | 78.4 | 80.2 |
+| OTA common-mode phase margin, LO stopped (deg) |  | 80.8 | 79.0 | 77.1 | 78.9 |
 | Start-up ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 |
-| Chain settling over the last 50 ns (dB) | at most 0.05 | 0.0041 | 0.0154 | 0.0156 | 0.0009 |
+| Chain settling over the last 50 ns (dB) | at most 0.05 | 0.0040 | 0.0149 | 0.0151 | 0.00084 |
 | Power, code 8, both channels (mW) | at most 6 | 5.40 |  |  |  |
 | Largest switch VGS (V) | at most 1.65 | 1.20 | 1.17 | 1.15 | 1.23 |
 | Largest switch VGD (V) | at most 1.65 | 1.20 | 1.16 | 1.15 | 1.23 |
 | LNA loop, least distance of T from -1 | at least 0.5 | 0.85 | 0.86 | 0.85 | 0.85 |
 | VB1 follower loop, impedance peaking | at most 1.3 | 1.19 | 1.20 | 1.21 | 1.17 |
-| Ls ratio (stretch 1.5) | at least 1.3 | 1.49 | 1.41 | 1.44 | 1.56 |
+| Ls ratio (stretch 1.5) | at least 1.3 | 1.50 | 1.41 | 1.44 | 1.57 |
 | Noise feedback, Re(Zin) closed over open | at least 1.2 | 1.12 | 1.10 | 1.10 | 1.15 |
-| TIA -3 dB corner (MHz) |  | 4.79 | 3.87 | 3.89 | 6.06 |
+| TIA -3 dB corner (MHz) |  | 4.82 | 3.90 | 3.91 | 6.10 |
 | Translated source resistance (ohm) |  | 1125 | 1194 | 1308 | 1005 |
 | TIA transimpedance (ohm) |  | 3132 | 3430 | 3416 | 2850 |
-| Baseband output noise at 1 MHz (nV/sqrt(Hz)) |  | 31.0 | 29.4 | 35.8 | 24.6 |
+| Baseband output noise at 1 MHz (nV/sqrt(Hz)) |  | 31.1 | 29.4 | 35.8 | 24.6 |
 | Table error at code 0 / 15 (dB) |  | 0.32 / -0.34 | 0.40 / -0.03 | 0.46 / -0.22 | 0.14 / -0.16 |
-| Gain after trim, five mismatch samples at tt, I / Q (dB) | 32.4 to 33.6 | 32.61 to 33.21 / 32.68 to 33.10 | | | |
-| Model error, five samples (dB) | at most 0.2 | 0.038 to 0.105 | | | |
-| Image rejection, five mismatch samples (dB) | at least 30 (budget 40) | 44.1 to 67.2 | | | |
+| Gain after trim, five mismatch samples at tt, I / Q (dB) | 32.4 to 33.6 | 32.61 to 33.22 / 32.69 to 33.11 | | | |
+| Model error, five samples (dB) | at most 0.2 | 0.041 to 0.094 | | | |
+| Image rejection, five mismatch samples (dB) | at least 30 (budget 40) | 44.1 to 66.4 | | | |
 | Trim yield, five samples (model) | 1 | 1 | | | |
 | Input 1 dB compression, both channels (dBm) | at least -24 (stretch -30) | -20.2 | | | |
 
-Every row of run H is met except the noise-feedback ratio, which is out of reach with three recorded attempts
+Every row of run J is met except the noise-feedback ratio, which is out of reach with three recorded attempts
 and stays listed in `signoff/pending` with its best figure. The stretch Ls ratio of 1.5 is missed at three
-corners. Over the five mismatch samples at tt the trimmed gain is 32.61 to 33.21 dB (I) and 32.68 to
-33.10 dB (Q), the model error 0.038 to 0.105 dB, and the image rejection 44.1 to 67.2 dB. Since the dummies
+corners. Over the five mismatch samples at tt the trimmed gain is 32.61 to 33.22 dB (I) and 32.69 to
+33.11 dB (Q), the model error 0.041 to 0.094 dB, and the image rejection 44.1 to 66.4 dB. Since the dummies
 with every terminal on one net left the merged netlists, each fixed seed draws other mismatch than in run D,
 so these samples are not run D's. The compression point
 at tt is -20.2 dBm with both channels running, and the LNA's RF current into the switches compresses first.
@@ -181,20 +183,25 @@ four corners, because it takes the commutation factors k_rf and k_bb of the quad
 drawn quad and `tia_fb` keep the I/Q gain error at 0.014 dB or less and the phase error at 0.04 degree or less
 without mismatch, so the image rejection over the samples is set by the devices' random mismatch.
 
+The OTA's loop margins are given for two switch states. With I+ held on, the conducting switch ties its TIA
+input through Cc to the LNA, which adds to Cin. With the LO stopped, every gate rests at VG and no switch
+conducts, as before the LO starts or while it is off, so each TIA input sees only Cin and the off switches and
+the loop crosses over higher. The differential margin is lowest in that state, 59.5 degrees at ff_cold, and at
+least 61.2 degrees at the crossings of the specified ranges. The margins hold for 2 pF on each baseband output.
+
 ## Trim yield
 
 `make yield` ran 30 fixed-seed mismatch samples at tt through the block simulations and the model, in the
-clean clone of run H after its CI run (commit aea94a1). All 30 gave figures and all 30 were trimmed into the
-window. Their readings at code 8 spread from 30.54 to 34.18 dB (sigma 0.71 dB), the codes picked from 6 to 12,
-and the model's trimmed gain from 32.71 to 33.66 dB. The commutation factors moved little with mismatch (k_rf
-0.927 to 0.951, k_bb 0.455 to 0.460). The five samples of run H, trimmed on transistors, read 32.61 to
-33.21 dB (I) and 32.68 to 33.10 dB (Q). They are listed in `doc/plots/trim_yield.csv`, which `doc/plots.py`
-writes. The yield run before this one, on run D's circuits, read 31.47 to 34.20 dB at code 8 and also trimmed
-all 30 into the window.
+clean clone of run J after its CI run (commit 8a39898). All 30 gave figures and all 30 were trimmed into the
+window. Their readings at code 8 spread from 30.55 to 34.19 dB (standard deviation 0.72 dB), the codes picked
+from 6 to 12, and the model's trimmed gain from 32.71 to 33.66 dB. The commutation factors moved little with
+mismatch (k_rf 0.924 to 0.948, k_bb 0.455 to 0.460). The five samples of run J, trimmed on transistors, read
+32.61 to 33.22 dB (I) and 32.69 to 33.11 dB (Q). They are listed in `doc/plots/trim_yield.csv`, which
+`doc/plots.py` writes.
 
 ## Plots
 
-The plots were drawn by `doc/plots.py` from run H and the yield run above (`python3 doc/plots.py RUN_FOLDER
+The plots were drawn by `doc/plots.py` from run J and the yield run above (`python3 doc/plots.py RUN_FOLDER
 --run ... --yield build/signoff/yield`), and each names them.
 
 | Plot | |
@@ -203,10 +210,10 @@ The plots were drawn by `doc/plots.py` from run H and the yield run above (`pyth
 | ![Gain against code](plots/gain_code.png) | the model's conversion gain at every code, and the I and Q transistor gains at the selected code |
 | ![LNA NF against code](plots/nf_code.png) | LNA noise figure at every code |
 | ![Baseband](plots/baseband.png) | TIA transimpedance from the translated source of the 25% quad |
-| ![OTA loop gain](plots/ota_loop.png) | OTA differential and common-mode loop gain |
-| ![Trimmed gain](plots/trim_samples.png) | trimmed gain of the five mismatch samples of run H (transistors) and the 30 yield samples (model) |
+| ![OTA loop gain](plots/ota_loop.png) | OTA differential and common-mode loop gain with I+ held on |
+| ![Trimmed gain](plots/trim_samples.png) | trimmed gain of the five mismatch samples of run J (transistors) and the 30 yield samples (model) |
 | ![I/Q balance](plots/iq.png) | image rejection and the I/Q gain and phase errors at the four corners and over the five samples |
 | ![Layout](plots/layout.png) | the drawn core: lna, mixer_quad, ota and tia_fb at one scale |
 
-At ss_hot the LNA's noise figure reaches 4.53 dB at code 4 and 5.60 dB at code 0 (run H, as in run D). Only a part whose
-reading at code 8 is about 2.5 dB above the corner's 32.69 dB would pick code 4 there.
+At ss_hot the LNA's noise figure reaches 4.53 dB at code 4 and 5.60 dB at code 0 (run J). Only a part whose
+reading at code 8 is about 2.5 dB above the corner's 32.71 dB would pick code 4 there.
