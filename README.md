@@ -5,8 +5,8 @@ wireless sensor-node chip on IHP SG13G2 at 1.2 V. An inductively degenerated LNA
 feedback drives four passive current-commutating switches, clocked by four 25% LO phases, whose currents two
 fully differential TIAs turn into the I and Q baseband voltages. A constant-gm bias cell sets the LNA current,
 and four static code pins trim it so that the conversion gain is 33 dB at the corner where the reading is
-taken; one code sets both channels. Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, rppd resistors and
-cap_cmim capacitors, simulated in ngspice.
+taken; one code sets both channels. Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS,
+rppd resistors and cap_cmim capacitors, simulated in ngspice.
 
 ```
                                             ┌─ I+ (LO0) ─┐                     Rf, Cf
@@ -147,12 +147,13 @@ Power at tt, code 8, is 5.40 mW from 1.2 V: the LNA draws 3.18 mA, each OTA 0.56
 The input 1 dB compression point at tt is -20.2 dBm with both channels running (row
 `input_p1db_both_channels`, at least -24 dBm); the LNA's RF current into the switches compresses first.
 
-The crossings of `signoff/crossings.toml` run the lna, ota, ota_lo_stopped and startup benches on the drawn core at ff with
-bcs passives at 85 C and both 1.08 V and 1.32 V, ss transistors with bcs passives at -40 C and at 85 C, ff
-transistors with wcs passives, and tt with wcs and with bcs passives. Every row there was met in run J: the
+The crossings of `signoff/crossings.toml` run the lna, ota, ota_lo_stopped and startup benches on the drawn
+core at ff with bcs passives at 85 C and both 1.08 V and 1.32 V, ss transistors with bcs passives at -40 C
+and at 85 C, ff transistors with wcs passives, and tt with wcs and with bcs passives. Every row there was met in run J: the
 trim reach is at least 3.71 dB (ff at 85 C and 1.32 V, 3.71 dB down and 3.86 dB up), the OTA's differential
 margin at least 70.2 degrees with I+ held on and 61.2 degrees with the LO stopped (both at ff transistors with
-wcs passives), and its common-mode margin at least 74.0 degrees with I+ held on. The trim bench was not run at the crossings in this version.
+wcs passives), and its common-mode margin at least 74.0 degrees with I+ held on. The trim bench was not run
+at the crossings in this version.
 
 The noise feedback sets a good part of the match. With M2's gate AC-grounded, the Ls that gives the same
 Re(Zin) is 1.41 to 1.57 times the design's 0.3 nH at code 8 (row `ls_ratio`, at least 1.3). Re(Zin) closed

@@ -580,9 +580,9 @@ joined and the schematic bias, gatebias and tia_fb, at tt unless marked.
 - **A shorter nulling resistor (not adopted).** Rz of 14 um (1.8 kohm) moves the zero up and gave 61.9
   degrees at ff_cold, but the OTA's open-loop unity-gain frequency fell to 187.6 MHz at ss transistors with
   bcs passives at 85 C (row `ota_ugf` of `signoff/ota.toml`, 200 MHz; 212.5 MHz before). At 16 um it is
-  205.5 MHz there, too little room for the margin it buys. A Miller capacitor of 44 um gave only 55.6
-  degrees and lowers the same unity-gain frequency.
+  205.5 MHz there; its margin was not run. A Miller capacitor of 44 um gave only 55.6 degrees at ff_cold;
+  its unity-gain frequency was not run.
 - **Fix: Cin of 7.8 pF a side (72 um, was 6 pF).** The margin with the LO stopped is 59.5 degrees at ff_cold
-  and 61.2 at the wcs crossing, and with I+ held on 67.6 at ff_cold (63.6 before). The baseband corner at tt
-  moved from 4.81 to 4.84 MHz and the output noise at 1 MHz by 0.05%. The trim table moved by at most
+  and 61.2 at the wcs crossing, and with I+ held on 67.6 at ff_cold (63.6 before). The baseband bench at tt
+  moved its corner from 4.81 to 4.84 MHz and its output noise at 1 MHz by 0.05%. The trim table moved by at most
   0.0012 dB (`make table`). The ota_tia bench of the OTA's own configuration keeps its 6 pF, the harder case.
